@@ -1,0 +1,62 @@
+# guidetrimsar: build, sign-off and tests
+
+BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+IVERILOG ?= iverilog
+CONFIGS := $(wildcard signoff/*.toml)
+SCENARIOS := adc cycle trim override trimdac
+COSIM := $(SCENARIOS:%=build/cosim/%.vvp)
+COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/tester.sv
+BENCH ?= adc
+CORNER ?= tt
+
+.PHONY: all venv cosim signoff sim test rtl-test tables levels clean
+
+all: venv cosim
+
+# the Python that the post scripts and tests run on
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# the sequencer and the tester, compiled once for each whole-converter bench
+cosim: $(COSIM)
+
+build/cosim/%.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -DSCENARIO=\"$*\" -o $@ $(COSIM_SOURCES)
+
+# every configuration in signoff/, whole, then the open items
+signoff: venv cosim
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# one bench at one corner while designing
+sim: venv cosim
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/guidetrimsar.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER) -j 1
+
+test: venv cosim
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m pytest -q tests
+
+rtl-test:
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o build/rtl/sar_sequencer_tb.vvp rtl/sar_sequencer.sv tb/sar_sequencer_tb.sv
+	vvp -n build/rtl/sar_sequencer_tb.vvp
+
+# generated files, committed with their generators
+tables: venv
+	$(PYTHON) tools/device_tables.py
+
+levels: venv
+	$(PYTHON) tools/sweep_levels.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* bias: start-up after power-down release and after a supply ramp, loaded by a tail copy
+.option klu
+
+.param trelease=2u tramp=10u tstop=14u
+
+* power-down released on a steady supply
+vsup1 vdd1 0 {vdd}
+vpd1 pd1s 0 pwl(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
+rpd1 pd1s pd1 100
+x1 vdd1 0 pd1 vbn1 bias
+vtail1 vdd1 tail1 0
+xtail1 tail1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* supply ramp with power-down low
+vsup2 vdd2 0 pwl(0 0 {tramp} {vdd})
+vpd2 pd2s 0 0
+rpd2 pd2s pd2 100
+x2 vdd2 0 pd2 vbn2 bias
+vtail2 vdd2 tail2 0
+xtail2 tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+save i(vtail1) i(vtail2) v(vdd2) @m.x1.xmst.msky130_fd_pr__nfet_01v8[id] @m.x1.xmsen.msky130_fd_pr__pfet_01v8[id] @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm] @m.x1.xm2a.msky130_fd_pr__nfet_01v8[gm] @m.x1.xm2a.msky130_fd_pr__nfet_01v8[id] v(x1.rs)
+set wr_singlescale
+set wr_vecnames
+tran 2n 14u
+let released = i(vtail1)
+let ramped = i(vtail2)
+wrdata bias_startup.txt released ramped v(vdd2)
+let kick = @m.x1.xmst.msky130_fd_pr__nfet_01v8[id]
+let detector = @m.x1.xmsen.msky130_fd_pr__pfet_01v8[id]
+let last = length(kick) - 1
+let startup_branch_na = abs(kick[last]) * 1e9
+let detector_na = abs(detector[last]) * 1e9
+echo "startup_branch_na = $&startup_branch_na"
+echo "detector_na = $&detector_na"
+let gm1 = @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm2 = 4 * @m.x1.xm2a.msky130_fd_pr__nfet_01v8[gm]
+let rs = v(x1.rs) / (4 * @m.x1.xm2a.msky130_fd_pr__nfet_01v8[id])
+let gain = gm2 / (1 + gm2 * rs) / gm1
+let loop_gain = gain[last]
+echo "loop_gain = $&loop_gain"
+.endc
+.end

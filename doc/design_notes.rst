@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry is a design failure met while building guidetrimsar, with what caused it and how it
+was fixed. The newest entries are at the end.
+
+Array VCM gates on while tracking
+---------------------------------
+
+The first sampler bench sampled 12 mV for a 0.8 V input. The NOR in each capdac slice gives the
+VCM enable, but its output was named and wired as the complement, so the VCM gates were on while
+the bottom plates tracked and off while they should have held VCM. Each plate then sat on a divider
+between the bus and VCM. The NOR output now feeds an inverter for the PMOS gate and a second one for
+the NMOS gate, and the sampler bench (settle_error_lsb, with the sampled difference checked against
+the input) catches a swap.
+
+Glitches on the sequencer's outputs in Icarus
+---------------------------------------------
+
+The first sequencer gave each output a default and then overrode it in a case statement, both as
+nonblocking assignments. Icarus executes both updates, so another process saw a zero-width pulse on
+track, which reset the behavioural comparator's vote counter in the testbench. d_cosim passes every
+such event to the analog side, where it would have opened and closed real switches. Every output now
+has its next value worked out once in combinational logic and is registered with a single
+assignment.
+
+Bias current twice the target
+-----------------------------
+
+The first constant-gm resistor (res_high_po, 1 um by 40 um) gave 10 uA instead of 5 uA at tt. The
+current was estimated with the strong-inversion formula while M1 runs at gm/ID of 10, in moderate
+inversion. The resistor is now 60 um long, which gives 5.4 uA at tt, 3.6 uA at ss_cold and 8.7 uA at
+ff_hot (bias bench).
+
+Power-down current from short PMOS
+----------------------------------
+
+The first pd run gave 12.4 uA at ff_hot against the 5 uA limit. A run with each block on its own
+supply showed logic leakage: a 0.15 um pfet_01v8 leaks about 107 nA per um of width at 1.98 V and
+105 C, against 0.01 nA at 0.25 um. Every logic and driver PMOS outside the comparator and trim DAC is
+now 0.25 um long, which took the sampler from 1 uA to 0.8 nA, the array from 5.9 uA to 4 nA and each
+input buffer from 190 nA to 0.05 nA.
+
+Sweep levels and the smallest capacitors
+----------------------------------------
+
+The eight sweep levels were first meant to make every dead or swapped capacitor shift some code by
+more than 2 LSB. That cannot hold for the smallest ones: after the unit capacitor only one decision
+is left, so its fault moves a code by 1 LSB at most, and a dead 2-unit capacitor by 2 LSB. The level
+generator now asks of each fault the shift that its weight allows, capped at 3 LSB, and the model
+comparison at 1 LSB is the row that sees the two smallest.
+
+Comparator trim gain with a shared tail
+---------------------------------------
+
+With the aux pair on the input pair's tail, a change of AUXP - AUXN moved the flip point by only
+0.55 of itself, so the trim DAC would have reached about 20 mV instead of 36.9 mV. The aux gates sit
+behind 40 kohm, and the tail's clock edge kicks their common mode by tens of mV, which steered tail
+current between the two pairs. Each pair now has its own equal clocked tail, a copy of the other, so
+the replica argument still holds and each pair's gm is set by its own current. The trim device also
+adds about 25 fF of gate capacitance when it turns on, which divided the held trim voltage; a clocked
+channel on each aux gate, on in reset and off in evaluation, keeps the total constant. The gain is now
+0.97 to 1.00 at the three corners (comparator development runs). This departs from the plan's single
+tail, and the trimdac bench measures the gain through the whole signal path on every run.
+
+Comparator kicks and leakage
+----------------------------
+
+With the pair drains left floating in reset, the integration nodes fell from 1.8 V to 1.09 V at the
+clock edge by charge sharing, so there was no integration phase; the drains are now precharged as
+well. With the clock switch under the tail mirror, the mirror's source kicked VBN down by 180 mV and
+slowed the decision to 13 ns; the mirror now sits on VSS with the switch above it, and its gates are
+fed through 45 kohm and 0.9 pF to keep the remaining kick off the bias line. The output inverters'
+0.15 um PMOS leaked 0.4 uA at ff_hot; they are high-Vt now.
+
+Trim DAC settling at ss_cold
+----------------------------
+
+A binary tree put six low-Vt gates in series between a tap and an aux gate, and with 0.27 pF and the
+string's 14 uA a 16-code move settled only to 0.28 step in one cycle at ss_cold. Resizing the switches
+did not help, because their capacitance loads the fine string. The tree is now one radix-8 level and
+one radix-4 level with one-hot selects, so two gates and the crossbar sit in series, and the move
+settles to 0.05 step (ladder bench, ss_cold). The decoder's XNOR inputs were also skewed (k[i] direct,
+k[5] through a buffer), which glitched every select line when the polarity changed; both now pass
+through matched inverter pairs.
+
+Co-simulation stalls
+--------------------
+
+The first whole-converter runs did not get past the first nanosecond. Icarus's d_cosim shim keeps
+each port's value in one 32-bit word, so a 46-bit output vector lost its upper bits and the shim
+stalled as soon as they changed. The tester now shifts its 18-bit input level into a shift register of
+XSPICE flip-flops in the deck, three bits at a time, which keeps the output vector at 32 bits. The
+clock's adc_bridge was also given separate low and high thresholds, which made the clock pass through
+an unknown state on every edge, so the sequencer counted each edge twice; both thresholds are now at
+half the supply. With any XSPICE device in a deck ngspice also cuts the truncation tolerance to 1, which
+multiplied the time points; the converter decks set xtrtol to the analog default of 7. Last, each clock
+event then cost about 14,000 Newton iterations on the whole converter. The cause was not in d_cosim: with CAL driven from a bridge, every clock event nudged the
+input's middle node, which floats between two off gates in power-down, and the time step fell to
+about 30 ps for good (20 ns took 130 s). A run with 1 Gohm from that node to VCM took 13 s. The
+converter decks set ngspice's rshunt to 1 Tohm on every node, which gives such nodes a value and adds
+about 1 nA in all; the circuit keeps its two off gates. An attempt with d_cosim's irreversible=0
+was fast only because Icarus then never ran, which the tester's missing records showed.

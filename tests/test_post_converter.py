@@ -1,0 +1,106 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import post_converter
+from measure import LSB_VOLTS, MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def run(bench, case, folder="."):
+    return figures(post_converter.BENCHES[bench]((CASES / case).read_text(), folder))
+
+
+def test_adc_known_answers():
+    found = run("adc", "adc_ok.log")
+    assert found["wake_us"] == [pytest.approx(4.77625)]
+    assert found["first_code_error_lsb"] == [2]
+    # one level 1 LSB high: its residual from the least-squares line, worked by hand
+    centres = [(code - 511.5) for code in post_converter.SWEEP_CODES]
+    mean = sum(centres) / 8
+    spread = sum((centre - mean) ** 2 for centre in centres)
+    residual = 1 - 1 / 8 - (centres[2] - mean) ** 2 / spread
+    assert found["sweep_inl_lsb"] == [pytest.approx(residual, abs=1e-6)]
+    assert found["edge_error_lsb"][0] < 0.5
+
+
+def test_adc_sees_a_clipped_end():
+    assert run("adc", "adc_clipped_end.log")["edge_error_lsb"][0] > 5
+
+
+@pytest.mark.parametrize("case", ["adc_unfinished.log", "adc_garbled.log", "adc_falling.log"])
+def test_adc_refuses(case):
+    with pytest.raises(MeasureError):
+        run("adc", case)
+
+
+def test_trim_known_answers():
+    found = run("trim", "trim_ok.log")
+    assert found["residual_mv"] == [pytest.approx(0.3125)]
+    assert found["offset_before_mv"] == [pytest.approx(7.3)]
+    assert found["searched_code"] == [25]
+
+
+@pytest.mark.parametrize("case", ["trim_no_search.log", "trim_unbracketed.log"])
+def test_trim_refuses(case):
+    with pytest.raises(MeasureError):
+        run("trim", case)
+
+
+def test_override_known_answers_and_sign():
+    found = run("override", "override_ok.log")
+    step = 0.8 * (64 / 65) / (20 + 64 / 65) / 32 * 1e3
+    assert found["shift_steps"] == [pytest.approx(1.175 / step, rel=1e-5)] * 2
+    flipped = (CASES / "override_ok.log").read_text().replace("26 -138", "26 238").replace("24 238", "24 -138")
+    reversed_figures = figures(post_converter.override(flipped, "."))
+    assert all(value < 0 for value in reversed_figures["shift_steps"])
+
+
+def test_cycle_takes_the_largest_change_of_either_sign():
+    assert run("cycle", "cycle_ok.log")["code_change_lsb"] == [2]
+    text = (CASES / "cycle_ok.log").read_text().replace("5 702", "5 707")
+    assert figures(post_converter.cycle(text, "."))["code_change_lsb"] == [3]
+
+
+def test_trimdac_taps_and_flip_points(tmp_path):
+    step = post_converter.STEP_MV
+    lines = ["time v(auxdiff)"]
+    records = []
+    for code in range(64):
+        start = 1000 + 125 * code
+        tap = (2 * code - 63) * step / 2e3 * (1.02 if code == 40 else 1.0)
+        lines += [f"{start * 1e-9:.12e} {tap:.9e}", f"{(start + 120) * 1e-9:.12e} {tap:.9e}"]
+        records.append(f"REC tap {start + 125:.3f} {code} 0")
+    for code in (0, 31, 32, 63):
+        offset_mv = 2.0 + (code - 31.5) * step * 1.01
+        records.append(f"REC offset 20000.000 {code} {round(-offset_mv / 6.25e-3)}")
+    records.append("REC done 20000.000 0 0")
+    lines.append(f"{20e-6:.12e} {0:.9e}")
+    (tmp_path / "trimdac_taps.txt").write_text("\n".join(lines) + "\n")
+    found = figures(post_converter.trimdac("\n".join(records), tmp_path))
+    assert found["aux_gain"][0] == pytest.approx(1.01, abs=0.002)
+    assert max(found["max_step_mv"]) > 1.02 * step
+    assert found["range_mv"][0] == pytest.approx(31.5 * step * 1.01, abs=0.02)
+
+
+def test_command_line_fails_on_a_missing_log(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "tools/post_converter.py"), "adc", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    shutil.copy(CASES / "adc_ok.log", tmp_path / "run.log")
+    done = subprocess.run([sys.executable, str(ROOT / "tools/post_converter.py"), "adc", "--folder", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "wake_us = 4.77625" in done.stdout

@@ -1,0 +1,41 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SEQUENCER = ROOT / "rtl/sar_sequencer.sv"
+BENCH = [SEQUENCER, ROOT / "benches/cosim/bench_top.sv", ROOT / "benches/cosim/tester.sv", ROOT / "tb/tester_tb.sv"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def test_self_checking_bench(tmp_path):
+    compiled = tmp_path / "tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", compiled, SEQUENCER, ROOT / "tb/sar_sequencer_tb.sv"], check=True)
+    done = subprocess.run([tool("vvp"), "-n", compiled], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert " 0 failures" in done.stdout
+
+
+@pytest.mark.parametrize("reader", ["read_verilog -sv", "read_slang"])
+def test_synthesis(tmp_path, reader):
+    script = f"{reader} {SEQUENCER}; synth -top sar_sequencer; check -assert; select -assert-none t:$dlatch t:$_DLATCH_*"
+    done = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("scenario,records", [("adc", 12), ("cycle", 8), ("trim", 3), ("override", 3), ("trimdac", 4)])
+def test_tester_scenarios_finish(tmp_path, scenario, records):
+    compiled = tmp_path / f"{scenario}.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", f'-DSCENARIO="{scenario}"', "-o", compiled, *BENCH], check=True)
+    done = subprocess.run([tool("vvp"), "-n", compiled], capture_output=True, text=True, cwd=tmp_path)
+    lines = done.stdout.splitlines()
+    assert "REC done" in done.stdout and "timeout" not in done.stdout
+    tag = "REC offset" if scenario in ("trim", "override", "trimdac") else "REC code"
+    assert sum(line.startswith(tag) for line in lines) == records

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Figures of the whole-converter benches, from the tester's records in the ngspice log."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import LSB_VOLTS, MeasureError, figure, parse_records, read_table, sweep_inl, worst  # noqa: E402
+
+LEVEL_VOLTS = 6.25e-6
+STEP_MV = 0.8 * (64 / 65) / (20 + 64 / 65) / 32 * 1e3
+SWEEP_CODES = [78, 173, 330, 430, 570, 704, 843, 954]
+EDGE_VOLTS = 126400 * LEVEL_VOLTS
+GAIN_BAND = (0.9, 1.1)
+
+
+def code_centre_volts(code):
+    return (code - 511.5) * LSB_VOLTS
+
+
+def records(text, tag):
+    """(time in ns, first number, second number) of each record with this tag."""
+    found = []
+    for words in parse_records(text, tag):
+        try:
+            found.append((float(words[0]), int(words[1]), int(words[2])))
+        except (IndexError, ValueError):
+            raise MeasureError(f"garbled record {tag}: {words}") from None
+    return found
+
+
+def finished(text):
+    if not records(text, "done"):
+        raise MeasureError("the tester never finished its sequence")
+    for tag in ("unknown_scenario", "timeout"):
+        if parse_records(text, tag):
+            raise MeasureError(f"the tester reported {tag}")
+
+
+def offsets(text):
+    """Flip points of the comparator as offsets in mV, with the sign of offset(k), by code, in order."""
+    if parse_records(text, "unbracketed"):
+        raise MeasureError("a flip point lies outside the tester's search span")
+    return [(code, -level * LEVEL_VOLTS * 1e3) for _, code, level in records(text, "offset")]
+
+
+def searched_code(text):
+    found = records(text, "searched")
+    if not found:
+        raise MeasureError("the search never finished")
+    return found[-1][1]
+
+
+def adc(text, folder):
+    finished(text)
+    releases = records(text, "release")
+    codes = records(text, "code")
+    if not releases or not codes:
+        raise MeasureError("no wake-up or no data-ready was recorded")
+    wake = (codes[0][0] - releases[0][0]) * 1e-3
+    first = [code for _, index, code in codes if index == 0]
+    if len(first) < 3:
+        raise MeasureError("the first level has fewer than three codes")
+    by_index = {index: code for _, index, code in codes}
+    if sorted(by_index) != list(range(10)):
+        raise MeasureError(f"codes missing: only levels {sorted(by_index)}")
+    levels = [code_centre_volts(code) for code in SWEEP_CODES]
+    sweep = [by_index[index] for index in range(8)]
+    inl, gain = sweep_inl(levels, sweep, GAIN_BAND)
+    slope, intercept = numpy.polyfit(levels, sweep, 1)
+    edges = [abs(by_index[8] - (slope * EDGE_VOLTS + intercept)), abs(by_index[9] - (intercept - slope * EDGE_VOLTS))]
+    return [figure("wake_us", wake), figure("first_code_error_lsb", abs(first[0] - first[2])),
+            figure("sweep_inl_lsb", inl), figure("sweep_gain", gain), figure("edge_error_lsb", worst(edges))]
+
+
+def cycle(text, folder):
+    finished(text)
+    codes = records(text, "code")
+    downs = [time for time, _, _ in records(text, "powerdown")]
+    if len(downs) < 2:
+        raise MeasureError("the bench did not power down twice")
+    first = {index: code for time, index, code in codes if time < downs[0]}
+    second = {index: code for time, index, code in codes if downs[0] < time < downs[1]}
+    if not first or sorted(first) != sorted(second):
+        raise MeasureError(f"the two wake-ups converted different levels: {sorted(first)} and {sorted(second)}")
+    return [figure("code_change_lsb", abs(worst(first[index] - second[index] for index in first)))]
+
+
+def trim(text, folder):
+    finished(text)
+    found = offsets(text)
+    searched = searched_code(text)
+    before = [offset for code, offset in found[:2] if code in (31, 32)]
+    after = [offset for code, offset in found[2:] if code == searched]
+    if len(before) != 2 or len(after) != 1:
+        raise MeasureError(f"expected offsets at 31, 32 and the searched code {searched}, found {found}")
+    return [figure("residual_mv", abs(after[0])), figure("offset_before_mv", sum(before) / 2),
+            figure("searched_code", searched)]
+
+
+def override(text, folder):
+    finished(text)
+    found = offsets(text)
+    searched = searched_code(text)
+    if len(found) < 2 or found[0][0] != searched:
+        raise MeasureError(f"expected the offset at the searched code {searched} first, found {found}")
+    base = found[0][1]
+    lines = []
+    for code, offset in found[1:]:
+        if abs(code - searched) != 1:
+            raise MeasureError(f"override code {code} is not one step from {searched}")
+        lines.append(figure("shift_steps", (offset - base) / ((code - searched) * STEP_MV)))
+    return lines
+
+
+def trimdac(text, folder):
+    finished(text)
+    table = read_table(Path(folder) / "trimdac_taps.txt", ["time", "v(auxdiff)"])
+    taps = {}
+    for time, code, _ in records(text, "tap"):
+        # the last point a nanosecond before the code moves on
+        before = numpy.searchsorted(table["time"], time * 1e-9 - 1e-9, side="right") - 1
+        if before < 0 or before >= len(table["time"]) - 1:
+            raise MeasureError(f"tap {code} lies outside the waveform")
+        taps[code] = table["v(auxdiff)"][before] * 1e3
+    if sorted(taps) != list(range(64)):
+        raise MeasureError(f"taps missing: {sorted(set(range(64)) - set(taps))}")
+    found = dict(offsets(text))
+    if sorted(found) != [0, 31, 32, 63]:
+        raise MeasureError(f"expected offsets at 0, 31, 32 and 63, found {sorted(found)}")
+    ratio = (found[63] - found[0]) / (taps[63] - taps[0])
+    if not GAIN_BAND[0] <= ratio <= GAIN_BAND[1]:
+        raise MeasureError(f"offset moves {ratio:.3f} times the aux difference, outside {GAIN_BAND}")
+    steps = [ratio * (taps[code + 1] - taps[code]) for code in range(63)]
+    if min(steps) <= 0:
+        raise MeasureError(f"the aux difference does not rise at code {steps.index(min(steps))}")
+    before = (found[31] + found[32]) / 2
+    return [figure("max_step_mv", max(steps)), figure("max_step_mv", found[32] - found[31]),
+            figure("min_step_mv", min(steps)), figure("range_mv", min(found[63] - before, before - found[0])),
+            figure("aux_gain", ratio)]
+
+
+BENCHES = {"adc": adc, "cycle": cycle, "trim": trim, "override": override, "trimdac": trimdac}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+    log = Path(arguments.folder) / "run.log"
+    try:
+        if not log.exists():
+            raise MeasureError(f"{log} is missing")
+        print("\n".join(BENCHES[arguments.bench](log.read_text(errors="replace"), arguments.folder)))
+    except MeasureError as error:
+        print(f"post_converter {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
