@@ -3,15 +3,16 @@
 .model bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc.vvp"] delay=2n
 
 .control
-* keep the analog truncation tolerance: the bridges and d_cosim are digital, and ngspice would otherwise cut trtol to 1
-set xtrtol=7
+set num_threads=1
+* ngspice's truncation tolerance of 1 with XSPICE parts in the deck: at 7 the step grew over the
+* latch's regeneration and trapezoidal ringing held it balanced for the whole evaluation
 save i(vsup) i(vrefp) i(vrefn) i(vcm) v(comp)
-tran 2n 16.5u
+tran 5n 16.3u
 * four whole conversions after the first data-ready, at 1 MS/s
-meas tran supply avg i(vsup) from=7u to=11u
-meas tran positive avg i(vrefp) from=7u to=11u
-meas tran negative avg i(vrefn) from=7u to=11u
-meas tran common avg i(vcm) from=7u to=11u
+meas tran supply avg i(vsup) from=6.5u to=10.5u
+meas tran positive avg i(vrefp) from=6.5u to=10.5u
+meas tran negative avg i(vrefn) from=6.5u to=10.5u
+meas tran common avg i(vcm) from=6.5u to=10.5u
 let active = (abs(supply) + abs(positive) + abs(negative) + abs(common)) * 1e6
 echo "active_ua = $&active"
 .endc

@@ -20,6 +20,7 @@ vtail2 vdd2 tail2 0
 xtail2 tail2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+set num_threads=1
 save i(vtail1) i(vtail2) v(vdd2) @m.x1.xmst.msky130_fd_pr__nfet_01v8[id] @m.x1.xmsen.msky130_fd_pr__pfet_01v8[id] @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm] @m.x1.xm2a.msky130_fd_pr__nfet_01v8[gm] @m.x1.xm2a.msky130_fd_pr__nfet_01v8[id] v(x1.rs)
 set wr_singlescale
 set wr_vecnames

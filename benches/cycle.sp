@@ -3,9 +3,10 @@
 .model bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cycle.vvp"] delay=2n
 
 .control
-* keep the analog truncation tolerance: the bridges and d_cosim are digital, and ngspice would otherwise cut trtol to 1
-set xtrtol=7
+set num_threads=1
+* ngspice's truncation tolerance of 1 with XSPICE parts in the deck: at 7 the step grew over the
+* latch's regeneration and trapezoidal ringing held it balanced for the whole evaluation
 save v(comp)
-tran 2n 16.8u
+tran 5n 16.3u
 .endc
 .end

@@ -32,6 +32,7 @@ xadc vdd 0 vrefp vrefn vcm vinp vinn clk high high high low
 ccomp comp 0 10f
 
 .control
+set num_threads=1
 save i(vsup) i(vrefp) i(vrefn) i(vcm)
 tran 5n 3u
 * after a microsecond to settle, two microseconds of 32 clock cycles each

@@ -36,6 +36,7 @@ bdiff topdiff 0 v=v(topp)-v(topn)
 bcm topcm 0 v=(v(topp)+v(topn))/2-v(vcm)
 
 .control
+set num_threads=1
 tran 5n 6.4u
 meas tran step_full find v(topdiff) at=2.55u
 meas tran ref_full find v(topdiff) at=4.2u

@@ -5,12 +5,13 @@
 baux auxdiff 0 v=v(xadc.xcore.auxp)-v(xadc.xcore.auxn)
 
 .control
-* keep the analog truncation tolerance: the bridges and d_cosim are digital, and ngspice would otherwise cut trtol to 1
-set xtrtol=7
+set num_threads=1
+* ngspice's truncation tolerance of 1 with XSPICE parts in the deck: at 7 the step grew over the
+* latch's regeneration and trapezoidal ringing held it balanced for the whole evaluation
 set wr_singlescale
 set wr_vecnames
 save v(auxdiff) v(comp)
-tran 2n 17.3u
+tran 5n 11u
 wrdata trimdac_taps.txt v(auxdiff)
 .endc
 .end

@@ -94,10 +94,57 @@ XSPICE flip-flops in the deck, three bits at a time, which keeps the output vect
 clock's adc_bridge was also given separate low and high thresholds, which made the clock pass through
 an unknown state on every edge, so the sequencer counted each edge twice; both thresholds are now at
 half the supply. With any XSPICE device in a deck ngspice also cuts the truncation tolerance to 1, which
-multiplied the time points; the converter decks set xtrtol to the analog default of 7. Last, each clock
+multiplied the time points; the converter decks then set xtrtol to the analog default of 7, which
+was later withdrawn (see the comparator held balanced by the time step). Last, each clock
 event then cost about 14,000 Newton iterations on the whole converter. The cause was not in d_cosim: with CAL driven from a bridge, every clock event nudged the
 input's middle node, which floats between two off gates in power-down, and the time step fell to
 about 30 ps for good (20 ns took 130 s). A run with 1 Gohm from that node to VCM took 13 s. The
 converter decks set ngspice's rshunt to 1 Tohm on every node, which gives such nodes a value and adds
 about 1 nA in all; the circuit keeps its two off gates. An attempt with d_cosim's irreversible=0
 was fast only because Icarus then never ran, which the tester's missing records showed.
+
+Calibration that disagreed with compare mode
+--------------------------------------------
+
+The first whole-converter trim runs selected codes that left 5 to 42 mV of offset, although the
+offsets measured in compare mode rose by about one step a code. In the search the comparator fires
+five times in a row, and the aux gates' common mode at the clock edge climbed from about 2 mV to
+9.5 mV above VCM over those firings, while the floating top plates stayed within 0.6 mV. We took
+this for the mean of the aux gates returning to the tap through the string's 40 kohm, and tried
+joining the aux gates to the trees only while the comparator is in reset, so that they float on
+their decoupling during evaluation as the top plates do. A first version switched on TRACK; its
+small switch slowed the 16-code move to 1.1 step at ss_cold, and a node named trk inside the trim
+DAC shorted the TRACK port, because SPICE names ignore case. The version clocked by the comparator
+met the ladder bench (0.15 step at ss_cold) but moved the first sweep codes by 1 to 4 LSB at tt
+where the plain trim DAC was within 1 LSB, so it was withdrawn. Most of the disagreement came from
+the simulator, as the next note shows.
+
+Comparator held balanced by the time step
+-----------------------------------------
+
+In the whole-converter runs the comparator sometimes ended an evaluation with both latch nodes at
+0.97 V and both pair drains at 0.2 V, so the SR latch kept the previous decision. Offsets bisected in
+compare mode then came out as fixed points of the bisection (-20.0 mV at two different mismatch
+draws and at tt without mismatch), and the searched codes were far from the offsets. The comparator
+bench never showed it. The time points gave the cause: during regeneration the step had grown to 2
+to 5 ns, fifty times the latch's time constant, and trapezoidal integration then rings about the
+balanced point instead of leaving it. The converter decks had raised the truncation tolerance to 7
+to save time points (see the co-simulation stalls above). With ngspice's XSPICE default of 1 the same
+evaluations resolve as they do with the step capped at 0.5 ns, for about twice the CPU time of the
+transient (diagnostic runs at tt, mismatch samples 1 and 2). Gear integration and a tolerance of 2
+still held the latch.
+
+Offsets that move by a step between runs
+----------------------------------------
+
+With the latch resolved, the converter benches still disagree with themselves at the millivolt
+level. At tt the first three conversions of the same input gave 80, 80 and 78, and forced
+overrides one code apart moved the bisected offset by -0.6 mV at tt, +0.95 mV at ss_cold and
++4.5 mV at ff_hot, where every code is one step of 1.17 mV in the same direction on the trim DAC's
+own bench (signoff sim runs of adc and override at each corner). The likely cause is ngspice's
+default reltol of 1e-3, which lets a floating top plate or a held aux gate sit up to about 0.9 mV
+from its converged value at each time point, as much as the quantities being measured; the ladder
+bench runs at reltol 1e-5 for this reason. This has not been shown yet: no converter run at a
+tighter tolerance was made, because the default already costs 2 to 3 minutes of one core per
+simulated microsecond. The residual offset, the override shift and the first-code rows stay open
+until the benches are both accurate and fast enough.

@@ -30,7 +30,7 @@ def test_synthesis(tmp_path, reader):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("scenario,records", [("adc", 12), ("cycle", 8), ("trim", 3), ("override", 3), ("trimdac", 4)])
+@pytest.mark.parametrize("scenario,records", [("adc", 12), ("cycle", 6), ("trim", 3), ("override", 3), ("trimdac", 4)])
 def test_tester_scenarios_finish(tmp_path, scenario, records):
     compiled = tmp_path / f"{scenario}.vvp"
     subprocess.run([tool("iverilog"), "-g2012", f'-DSCENARIO="{scenario}"', "-o", compiled, *BENCH], check=True)

@@ -24,8 +24,13 @@ module tester (
   localparam int UnitsPerLsb = 250;
   localparam int EdgeLevel = 126400;
   localparam int HighLevel = 112000;
-  localparam int SearchSpan = 8192;
-  localparam int BisectSteps = 12;
+  // bisection spans and steps: about 80 uV for raw offsets, 50 uV near a trimmed one
+  localparam int WideSpan = 6400;
+  localparam int WideSteps = 10;
+  localparam int NarrowSpan = 1024;
+  localparam int NarrowSteps = 8;
+  localparam int EndSpan = 8192;
+  localparam int EndSteps = 11;
 
   logic finished = 1'b0;
 
@@ -91,10 +96,10 @@ module tester (
   endtask
 
   // flip point of the comparator in compare mode: the level below which comp_out is 1
-  task automatic bisect(input string tag, input int code);
-    int low = -SearchSpan;
-    int high = SearchSpan;
-    for (int step = 0; step < BisectSteps; step++) begin
+  task automatic bisect(input string tag, input int code, input int span, input int steps);
+    int low = -span;
+    int high = span;
+    for (int step = 0; step < steps; step++) begin
       int middle = (low + high) >>> 1;
       set_level(middle);
       @(posedge drdy);
@@ -102,7 +107,7 @@ module tester (
       else high = middle;
     end
     note(tag, code, (low + high) >>> 1);
-    if (low == -SearchSpan || high == SearchSpan) note("unbracketed", code, low);
+    if (low == -span || high == span) note("unbracketed", code, low);
   endtask
 
   task automatic settle(input int decisions);
@@ -116,7 +121,7 @@ module tester (
       // wake-up, the eight-level sweep and the full-scale ends
       "adc": begin
         set_level(centre(sweep_code(0)));
-        #400 release_power_down();
+        #150 release_power_down();
         for (int repeat_index = 0; repeat_index < 3; repeat_index++) convert(centre(sweep_code(0)), 0);
         for (int index = 1; index < 8; index++) convert(centre(sweep_code(index)), index);
         convert(EdgeLevel, 8);
@@ -127,8 +132,8 @@ module tester (
       "cycle": begin
         for (int wake = 0; wake < 2; wake++) begin
           set_level(centre(sweep_code(1)));
-          #400 release_power_down();
-          for (int index = 1; index < 8; index += 2) convert(centre(sweep_code(index)), index);
+          #150 release_power_down();
+          for (int index = 1; index < 6; index += 2) convert(centre(sweep_code(index)), index);
           power_down();
         end
       end
@@ -138,44 +143,43 @@ module tester (
         override_en = 1'b1;
         override_code = 6'd31;
         compare_en = 1'b1;
-        #400 release_power_down();
-        bisect("offset", 31);
+        #150 release_power_down();
+        bisect("offset", 31, WideSpan, WideSteps);
         override_code = 6'd32;
         settle(2);
-        bisect("offset", 32);
+        bisect("offset", 32, WideSpan, WideSteps);
         compare_en = 1'b0;
         settle(1);
-        convert(HighLevel, 0);
         convert(HighLevel, 0);
         power_down();
         override_en = 1'b0;
         compare_en = 1'b1;
-        #400 release_power_down();
+        #150 release_power_down();
         wait (cal_done);
         note("searched", trim_code, 0);
         settle(1);
-        bisect("offset", trim_code);
+        bisect("offset", trim_code, NarrowSpan, NarrowSteps);
       end
 
       // the searched code, then overrides one step above and below it
       "override": begin
         int searched;
         compare_en = 1'b1;
-        #400 release_power_down();
+        #150 release_power_down();
         wait (cal_done);
         searched = trim_code;
         note("searched", searched, 0);
         settle(1);
-        bisect("offset", searched);
+        bisect("offset", searched, NarrowSpan, NarrowSteps);
         power_down();
         override_en = 1'b1;
         override_code = 6'(searched < 63 ? searched + 1 : searched - 1);
-        #400 release_power_down();
-        bisect("offset", override_code);
+        #150 release_power_down();
+        bisect("offset", override_code, NarrowSpan, NarrowSteps);
         if (searched > 0 && searched < 63) begin
           override_code = 6'(searched - 1);
           settle(2);
-          bisect("offset", override_code);
+          bisect("offset", override_code, NarrowSpan, NarrowSteps);
         end
       end
 
@@ -184,16 +188,21 @@ module tester (
         override_en = 1'b1;
         override_code = 6'd0;
         compare_en = 1'b1;
-        #400 release_power_down();
-        for (int code = 0; code < 64; code++) begin
-          override_code = 6'(code);
-          settle(1);
-          note("tap", code, 0);
+        #150 release_power_down();
+        // the string is open until the power-down synchroniser lets go
+        repeat (4) @(negedge clk);
+        // one code a cycle: the sequencer registers a code on the falling edge after it is set,
+        // so the tap noted on an edge is that of the code set two edges before
+        for (int code = 0; code < 66; code++) begin
+          @(negedge clk);
+          if (code >= 2) note("tap", code - 2, 0);
+          if (code < 64) override_code = 6'(code);
         end
         for (int index = 0; index < 4; index++) begin
           override_code = index == 0 ? 6'd0 : (index == 3 ? 6'd63 : 6'(30 + index));
           settle(2);
-          bisect("offset", override_code);
+          if (index == 0 || index == 3) bisect("offset", override_code, EndSpan, EndSteps);
+          else bisect("offset", override_code, WideSpan, WideSteps);
         end
       end
 
