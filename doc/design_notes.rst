@@ -115,9 +115,12 @@ joining the aux gates to the trees only while the comparator is in reset, so tha
 their decoupling during evaluation as the top plates do. A first version switched on TRACK; its
 small switch slowed the 16-code move to 1.1 step at ss_cold, and a node named trk inside the trim
 DAC shorted the TRACK port, because SPICE names ignore case. The version clocked by the comparator
-met the ladder bench (0.15 step at ss_cold) but moved the first sweep codes by 1 to 4 LSB at tt
-where the plain trim DAC was within 1 LSB, so it was withdrawn. Most of the disagreement came from
-the simulator, as the next note shows.
+met the ladder bench (0.15 step at ss_cold) and was withdrawn after one adc run at tt moved the
+first sweep codes by 1 to 4 LSB while a copy with the switch held closed was within 1 LSB. That
+comparison does not stand: the plain trim DAC later gave the same +2 to +4 LSB at tt (signoff sim of
+adc, tt, schematic), and the sign-off run's residuals sit near -5 mV at tt for six of eight samples,
+so a difference between the search's five firings in a row and compare mode may still be there. Part
+of the first disagreement came from the simulator, as the next note shows; the rest is not traced.
 
 Comparator held balanced by the time step
 -----------------------------------------
@@ -130,11 +133,13 @@ bench never showed it. The time points gave the cause: during regeneration the s
 to 5 ns, fifty times the latch's time constant, and trapezoidal integration then rings about the
 balanced point instead of leaving it. The converter decks had raised the truncation tolerance to 7
 to save time points (see the co-simulation stalls above). With ngspice's XSPICE default of 1 the same
-evaluations resolve as they do with the step capped at 0.5 ns, for about twice the CPU time of the
-transient (diagnostic runs at tt, mismatch samples 1 and 2). Gear integration and a tolerance of 2
-still held the latch.
+evaluations resolve as they do with the step capped at 0.5 ns. That was compared on the first three
+decisions of one diagnostic trim run (tt, mismatch sample 2, 2.3 us); a tolerance of 2 and Gear
+integration still held the latch there, and a 1 ns step cap changed the third decision. The whole
+converter now costs 2 to 3 minutes of one core per simulated microsecond, four to five times as
+much, and the sign-off run took 104 minutes on 8 cores.
 
-Offsets that move by a step between runs
+Offsets that move by a step within a run
 ----------------------------------------
 
 With the latch resolved, the converter benches still disagree with themselves at the millivolt
@@ -148,3 +153,21 @@ bench runs at reltol 1e-5 for this reason. This has not been shown yet: no conve
 tighter tolerance was made, because the default already costs 2 to 3 minutes of one core per
 simulated microsecond. The residual offset, the override shift and the first-code rows stay open
 until the benches are both accurate and fast enough.
+
+Trim DAC taps read in power-down
+--------------------------------
+
+The trimdac bench read the tap of code 0 on the first clock edges after power-down was released,
+while the synchroniser still held the string open, so tap 0 read 0 V and the gain check of offset
+against aux difference came out at 1.104 at ss_cold. The tester now waits four clock edges first.
+The bench still reads one code a cycle at the aux gates, partly in compare mode while the comparator
+fires, and at ss_cold in the sign-off run the tap at code 62 did not rise; whether that is the
+reading or the trim DAC is not yet known.
+
+Pending rows that failed the run
+--------------------------------
+
+signoff fails a pending row under which nothing fails, and a stretch row never fails: a trial run
+of a reduced configuration with the bias bench alone showed both. The stretch rows that wait for the
+model and the flow script were listed under the specification's keys, so they would fail every
+sign-off run; they now stand under keys without a colon, which are the project's own.

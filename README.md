@@ -37,10 +37,10 @@ Each size in cells/ carries its reason beside the device.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from
-`signoff sim` of the named bench of signoff/guidetrimsar.toml at the named corner. The worst of the
-three corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given. A whole `signoff run`
-prints the same rows and keeps them in build/signoff/guidetrimsar/report.json.
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from the
+whole `signoff run` of configuration guidetrimsar at commit 9c1468c (the CI run), at the named corner.
+The worst of the three corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given. A
+run keeps every figure in build/signoff/guidetrimsar/report.json.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -54,9 +54,13 @@ prints the same rows and keeps them in build/signoff/guidetrimsar/report.json.
 | ladder_settling | at most 0.2 step | 0.051 step | ss_cold | ladder |
 | ladder_current | 10 to 20 uA | 14.7 to 18.1 uA | all | ladder |
 | ladder_common_mode | at most 1 mV | 0.19 mV | ff_hot | ladder |
-| trim step and reach of the trim DAC alone | 1.25 mV, 35 mV | 1.168 mV, 36.7 mV | ss_cold | ladder |
-| wake_up | at most 6 us | 4.78 us | every corner | adc (records of runs stopped by the time-out) |
+| trim step and reach of the trim DAC alone | 1.25 mV, 35 mV | 1.166 mV, 36.7 mV | ss_cold | ladder |
+| wake_up | at most 6 us | 4.78 us | every corner | adc |
+| active_current | at most 150 uA | 65.3 uA | tt | adc |
 | first_code | at most 1 LSB | 2 LSB, missed | tt | adc |
+| dc_sweep | at most 2 LSB | 5.05 LSB, missed (1.30 at ss_cold) | ff_hot | adc |
+| full_scale_ends | at most 2 LSB | 6.72 LSB, missed | ff_hot | adc |
+| residual_offset | at most 2 mV | 6.08 mV, missed (23 of 24 runs; one unbracketed) | tt sample 7 | trim |
 | override | 0.5 to 2 steps | -3.8 steps, missed | ff_hot | override |
 | duty_cycle | at most 1 LSB | 4 LSB, missed | tt | cycle |
 
@@ -64,7 +68,8 @@ The converter converts and calibrates on transistors at every corner, but its be
 themselves by a millivolt or more (see doc/design_notes.rst), so the residual offset, override,
 first-code, sweep, full-scale and whole-path trim rows stand open in signoff/pending with their
 figures. A run of the whole-converter benches takes 2 to 3 minutes of one core per simulated
-microsecond at ngspice's default truncation tolerance, which the comparator's latch needs.
+microsecond at ngspice's default truncation tolerance, which the comparator's latch needs, and the
+whole CI run took 104 minutes on 8 cores against a budget of about 20.
 
 ## Running it
 
@@ -95,24 +100,22 @@ turns them into figures. A bench fails its run rather than print a figure when t
 its job: a sweep whose slope is outside 0.9 to 1.1 of nominal or whose codes do not rise, a search
 that never finished, a missing data-ready, an offset outside the bisection's span.
 
-CPU time is the wall time of one single-thread run at its slowest corner on an 8-core machine
-shared with seven to nine other runs, from `signoff sim`; the converter benches were stopped at
-30 minutes in those runs (all but override), so their time is estimated from the simulated
-microseconds they reached.
+CPU time is the wall time of one single-thread ngspice run at its slowest corner in the CI run above
+(8 cores, eight runs at a time), which is close to its CPU time.
 
 | Bench | Circuit | Figures | CPU |
 |---|---|---|---|
-| sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 17 s |
-| bias | bias, power-down release and a 10 us supply ramp | startup_us, loop_gain, startup_branch_na | under 5 s |
-| pd | sar_analog in power-down with the bias inside | current_ua | 49 s |
-| comparator | comparator with the array's capacitance and a 40 kohm aux source | decision_ns, current_ua | 145 s |
-| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 6 s |
-| ladder | trim DAC alone, every code, 16-code moves, power-down | settle_steps, reference_ua, cm_error_mv | 584 s |
-| trimdac | sar_analog and the sequencer, every code's tap and the flip points at 0, 31, 32, 63 | max_step_mv, range_mv, min_step_mv, aux_gain | about 1500 s for 11 us |
-| trim | as trimdac, offsets at 31 and 32, +0.7 V converted, power-down, then the measured wake-up and its search | residual_mv, offset_before_mv | about 1500 s for 11.1 us, a sample |
-| override | as trim, then wake-ups with the override at the searched code plus and minus one | shift_steps | 1492 s |
-| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | about 2200 s for 16.3 us |
-| cycle | two wake-ups with power-down between, at tt | code_change_lsb | about 2200 s for 16.3 us |
+| sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 26 s |
+| bias | bias, power-down release and a 10 us supply ramp | startup_us, loop_gain, startup_branch_na | 4 s |
+| pd | sar_analog in power-down with the bias inside | current_ua | 53 s |
+| comparator | comparator with the array's capacitance and a 40 kohm aux source | decision_ns, current_ua | 185 s |
+| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 4 s |
+| ladder | trim DAC alone, every code, 16-code moves, power-down | settle_steps, reference_ua, cm_error_mv | 571 s |
+| trimdac | sar_analog and the sequencer, every code's tap and the flip points at 0, 31, 32, 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 1878 s |
+| trim | as trimdac, offsets at 31 and 32, +0.7 V converted, power-down, then the measured wake-up and its search | residual_mv, offset_before_mv | 1376 s a sample |
+| override | as trim, then wake-ups with the override at the searched code plus and minus one | shift_steps | 999 s |
+| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 1661 s |
+| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1348 s |
 
 ## Files
 
