@@ -112,9 +112,10 @@ if down > up
 end
 echo "settle_steps = $&settle_steps"
 
-* Nominal step 2u, with u across one fine unit of a 20 + 64/65 unit string.
+* Nominal step 2u, with u across one fine unit: 64 units across the 4 in the middle of 38 + 4 + 38.
 let pins = mean(v(vrefp)) - mean(v(vrefn))
-let nominal = 2*pins*(64/65)/(20 + 64/65)/64
+let middle_units = 4*64/68
+let nominal = 2*pins*middle_units/(76 + middle_units)/64
 if min_step_mv < 500*nominal
   echo "Error: a trim step is under half the nominal step, or the output falls with the code"
 end

@@ -19,13 +19,23 @@ module tester_tb;
   logic cal, track, comp_en;
   logic [8:0] up, dn;
   logic [5:0] trim;
-  logic level_clock;
-  logic [2:0] level_data;
+  logic level_clock, level_load;
+  logic [1:0] level_data;
+  logic [17:0] shadow_high = '0;
+  logic [17:0] shadow_low = '0;
   logic signed [17:0] level = '0;
-  assign {cal, track, comp_en, up, dn, trim, level_clock, level_data} = outputs[30:0];
+  assign {cal, track, comp_en, up, dn, trim, level_clock, level_load, level_data} = outputs[30:0];
 
-  // the deck's shift register
-  always @(posedge level_clock) level <= {level[14:0], level_data};
+  // the deck's shadow and input registers
+  always @(posedge level_clock) begin
+    shadow_high <= {shadow_high[16:0], level_data[1]};
+    shadow_low <= {shadow_low[16:0], level_data[0]};
+  end
+  always @(posedge level_load) level <= level_data[1] ? shadow_high : shadow_low;
+
+  // the input must not move while the array tracks
+  always @(level)
+    if (track && !cal && $realtime > 0) $display("REC moved_in_track %0.3f %0d 0", $realtime, level);
 
   real sampled = 0.0;
   always @(negedge track) sampled = cal ? 0.0 : real'(level) * 6.25e-6;
@@ -38,6 +48,11 @@ module tester_tb;
 
   always @(posedge clk)
     if (comp_en) #2 comp = array_volts() - sampled > RawOffset + (real'(trim) - 31.5) * Step;
+
+  initial begin
+    #1;
+    $display("REC raw_offset 0 %0d 0", $rtoi(RawOffset / 6.25e-6));
+  end
 
   initial begin
     #100us;

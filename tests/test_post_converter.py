@@ -49,12 +49,20 @@ def test_adc_refuses(case):
 
 def test_trim_known_answers():
     found = run("trim", "trim_ok.log")
-    assert found["residual_mv"] == [pytest.approx(0.3125)]
-    assert found["offset_before_mv"] == [pytest.approx(7.3)]
+    assert found["residual_mv"] == [pytest.approx(0.35)]
+    # offset at code 25 is -0.35 mV, so 6.5 nominal steps above it lies the middle of 31 and 32
+    assert found["offset_before_mv"] == [pytest.approx(-0.35 + 6.5 * post_converter.STEP_MV)]
     assert found["searched_code"] == [25]
 
 
-@pytest.mark.parametrize("case", ["trim_no_search.log", "trim_unbracketed.log"])
+def test_trim_residual_keeps_its_size_for_either_sign():
+    text = (CASES / "trim_ok.log").read_text().replace("25 56", "25 -56")
+    found = figures(post_converter.trim(text, "."))
+    assert found["residual_mv"] == [pytest.approx(0.35)]
+    assert found["offset_before_mv"] == [pytest.approx(0.35 + 6.5 * post_converter.STEP_MV)]
+
+
+@pytest.mark.parametrize("case", ["trim_no_search.log", "trim_unbracketed.log", "trim_disagree.log"])
 def test_trim_refuses(case):
     with pytest.raises(MeasureError):
         run("trim", case)
@@ -62,11 +70,26 @@ def test_trim_refuses(case):
 
 def test_override_known_answers_and_sign():
     found = run("override", "override_ok.log")
-    step = 0.8 * (64 / 65) / (20 + 64 / 65) / 32 * 1e3
-    assert found["shift_steps"] == [pytest.approx(1.175 / step, rel=1e-5)] * 2
-    flipped = (CASES / "override_ok.log").read_text().replace("26 -138", "26 238").replace("24 238", "24 -138")
+    step = post_converter.STEP_MV
+    # offsets -0.35 mV at 25, 0.85 mV at 26 and -1.5 mV at 24
+    assert found["shift_steps"] == [pytest.approx(1.2 / step, rel=1e-5), pytest.approx(1.15 / step, rel=1e-5)]
+    assert found["residual_mv"] == [pytest.approx(0.35)]
+    flipped = (CASES / "override_ok.log").read_text().replace("26 -136", "26 240").replace("24 240", "24 -136")
     reversed_figures = figures(post_converter.override(flipped, "."))
     assert all(value < 0 for value in reversed_figures["shift_steps"])
+
+
+def test_converge_known_answers():
+    found = run("converge", "converge_ok.log")
+    assert (found["first_code"], found["second_code"], found["third_code"]) == ([78], [77], [78])
+    assert found["offset_mv"] == [pytest.approx(-0.325)]
+    assert found["searched_code"] == [25]
+
+
+def test_converge_refuses_a_missing_code():
+    text = (CASES / "converge_ok.log").read_text().replace("REC code 6125.000 0 77\n", "")
+    with pytest.raises(MeasureError):
+        post_converter.converge(text, ".")
 
 
 def test_cycle_takes_the_largest_change_of_either_sign():

@@ -30,12 +30,14 @@ def test_synthesis(tmp_path, reader):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("scenario,records", [("adc", 12), ("cycle", 6), ("trim", 3), ("override", 3), ("trimdac", 4)])
+@pytest.mark.parametrize("scenario,records", [("adc", 12), ("cycle", 6), ("trim", 1), ("override", 3), ("trimdac", 4),
+                                              ("converge", 1)])
 def test_tester_scenarios_finish(tmp_path, scenario, records):
     compiled = tmp_path / f"{scenario}.vvp"
     subprocess.run([tool("iverilog"), "-g2012", f'-DSCENARIO="{scenario}"', "-o", compiled, *BENCH], check=True)
     done = subprocess.run([tool("vvp"), "-n", compiled], capture_output=True, text=True, cwd=tmp_path)
     lines = done.stdout.splitlines()
     assert "REC done" in done.stdout and "timeout" not in done.stdout
-    tag = "REC offset" if scenario in ("trim", "override", "trimdac") else "REC code"
+    tag = "REC offset" if scenario in ("trim", "override", "trimdac", "converge") else "REC code"
     assert sum(line.startswith(tag) for line in lines) == records
+    assert "REC moved_in_track" not in done.stdout and "REC disagree" not in done.stdout

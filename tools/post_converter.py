@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import LSB_VOLTS, MeasureError, figure, parse_records, read_table, sweep_inl, worst  # noqa: E402
 
 LEVEL_VOLTS = 6.25e-6
-STEP_MV = 0.8 * (64 / 65) / (20 + 64 / 65) / 32 * 1e3
+MIDDLE_UNITS = 4 * 64 / 68
+STEP_MV = 0.8 * MIDDLE_UNITS / (76 + MIDDLE_UNITS) / 32 * 1e3
 SWEEP_CODES = [78, 173, 330, 430, 570, 704, 843, 954]
 EDGE_VOLTS = 126400 * LEVEL_VOLTS
 GAIN_BAND = (0.9, 1.1)
@@ -39,6 +40,8 @@ def finished(text):
     for tag in ("unknown_scenario", "timeout"):
         if parse_records(text, tag):
             raise MeasureError(f"the tester reported {tag}")
+    if parse_records(text, "disagree"):
+        raise MeasureError("the sequencer registered another decision than the comparator showed after its edge")
 
 
 def offsets(text):
@@ -91,14 +94,15 @@ def cycle(text, folder):
 
 
 def trim(text, folder):
+    """Residual at the searched code, and the offset before trim taken back to the middle of
+    codes 31 and 32 with the nominal step."""
     finished(text)
     found = offsets(text)
     searched = searched_code(text)
-    before = [offset for code, offset in found[:2] if code in (31, 32)]
-    after = [offset for code, offset in found[2:] if code == searched]
-    if len(before) != 2 or len(after) != 1:
-        raise MeasureError(f"expected offsets at 31, 32 and the searched code {searched}, found {found}")
-    return [figure("residual_mv", abs(after[0])), figure("offset_before_mv", sum(before) / 2),
+    if len(found) != 1 or found[0][0] != searched:
+        raise MeasureError(f"expected one offset, at the searched code {searched}, found {found}")
+    residual = found[0][1]
+    return [figure("residual_mv", abs(residual)), figure("offset_before_mv", residual - (searched - 31.5) * STEP_MV),
             figure("searched_code", searched)]
 
 
@@ -109,7 +113,7 @@ def override(text, folder):
     if len(found) < 2 or found[0][0] != searched:
         raise MeasureError(f"expected the offset at the searched code {searched} first, found {found}")
     base = found[0][1]
-    lines = []
+    lines = [figure("residual_mv", abs(base))]
     for code, offset in found[1:]:
         if abs(code - searched) != 1:
             raise MeasureError(f"override code {code} is not one step from {searched}")
@@ -144,7 +148,20 @@ def trimdac(text, folder):
             figure("aux_gain", ratio)]
 
 
-BENCHES = {"adc": adc, "cycle": cycle, "trim": trim, "override": override, "trimdac": trimdac}
+def converge(text, folder):
+    """The first three codes of one level and the offset at the searched code, for the check of
+    an integration setting against a tighter reference."""
+    finished(text)
+    codes = [code for _, index, code in records(text, "code") if index == 0]
+    found = offsets(text)
+    searched = searched_code(text)
+    if len(codes) != 3 or len(found) != 1 or found[0][0] != searched:
+        raise MeasureError(f"expected three codes and one offset at code {searched}, found {codes} and {found}")
+    return [figure("first_code", codes[0]), figure("second_code", codes[1]), figure("third_code", codes[2]),
+            figure("searched_code", searched), figure("offset_mv", found[0][1])]
+
+
+BENCHES = {"adc": adc, "cycle": cycle, "trim": trim, "override": override, "trimdac": trimdac, "converge": converge}
 
 
 def main():

@@ -3,8 +3,8 @@
 // The logic side of a whole-converter bench: the sequencer and the bench's tester, with one
 // input vector and one output vector for d_cosim. The first signal of each vector in the
 // deck is the most significant bit here. The Icarus shim of d_cosim carries at most 32 bits
-// a port, so the tester sends its 18-bit input level three bits at a time into a shift
-// register in the deck.
+// a port, so the tester sends its 18-bit input level two bits at a time into a shadow
+// register in the deck and then loads it onto the input in one step.
 module bench_top (
     input  logic [ 1:0] inputs,
     output logic [31:0] outputs
@@ -16,8 +16,8 @@ module bench_top (
 
   logic rst_n, pd, override_en, compare_en;
   logic [5:0] override_code;
-  logic level_clock;
-  logic [2:0] level_data;
+  logic level_clock, level_load;
+  logic [1:0] level_data;
   logic pd_a, cal, track, comp_en, drdy, cal_done, comp_out;
   logic [8:0] up, dn;
   logic [5:0] trim, trim_code;
@@ -27,6 +27,6 @@ module bench_top (
 
   tester tester (.*);
 
-  assign outputs = {pd_a, cal, track, comp_en, up, dn, trim, level_clock, level_data};
+  assign outputs = {pd_a, cal, track, comp_en, up, dn, trim, level_clock, level_load, level_data};
 
 endmodule

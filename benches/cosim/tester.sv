@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
 // The production tester of the whole-converter benches. It drives power-down, the test
-// inputs and the differential input level (in steps of 6.25 uV, shifted out three bits at a
-// time), and prints what it sees as lines "REC tag ..." with times in ns, for the benches'
-// post scripts. The bench is chosen when it is compiled, with -DSCENARIO="name".
+// inputs and the differential input level (in steps of 6.25 uV), and prints what it sees as
+// lines "REC tag time value other" with times in ns, for the benches' post scripts. The
+// bench is chosen when it is compiled, with -DSCENARIO="name".
 module tester (
     input  logic              clk,
+    input  logic              comp,
+    input  logic              comp_en,
     input  logic              drdy,
     input  logic [9:0]        dout,
     input  logic              cal_done,
@@ -17,22 +19,22 @@ module tester (
     output logic [5:0]        override_code,
     output logic              compare_en,
     output logic              level_clock,
-    output logic [2:0]        level_data
+    output logic              level_load,
+    output logic [1:0]        level_data
 );
 
-  // levels in 6.25 uV steps: one LSB is 250 of them
+  // levels in 6.25 uV steps: one LSB is 250 of them, a trim step about 189
   localparam int UnitsPerLsb = 250;
+  localparam int UnitsPerStep = 189;
   localparam int EdgeLevel = 126400;
   localparam int HighLevel = 112000;
-  // bisection spans and steps: about 80 uV for raw offsets, 50 uV near a trimmed one
-  localparam int WideSpan = 6400;
-  localparam int WideSteps = 10;
-  localparam int NarrowSpan = 1024;
-  localparam int NarrowSteps = 8;
-  localparam int EndSpan = 8192;
-  localparam int EndSteps = 11;
+
+  // The comparator has decided well within this time after the clock edge that fired it.
+  localparam realtime DecisionWait = 15.0;
 
   logic finished = 1'b0;
+  int level = 0;
+  int last_flip = 0;
 
   initial begin
     rst_n = 1'b0;
@@ -41,17 +43,46 @@ module tester (
     override_code = 6'd32;
     compare_en = 1'b0;
     level_clock = 1'b0;
-    level_data = 3'd0;
+    level_load = 1'b0;
+    level_data = 2'd0;
   end
 
-  // the deck's shift register takes the top three bits first, on rising level_clock
-  task automatic set_level(input int value);
-    logic [17:0] word = 18'(value);
-    for (int group = 5; group >= 0; group--) begin
-      level_data = word[3*group+:3];
+  task automatic note(input string tag, input int value, input int other);
+    $display("REC %s %0.3f %0d %0d", tag, $realtime, value, other);
+  endtask
+
+  // The deck holds two shadow registers that the tester fills one bit a rising level_clock,
+  // top bit first, with level_data[1] into one and level_data[0] into the other. A rising
+  // level_load copies the one chosen by level_data[1] onto the input, so the input moves in one
+  // step. Events closer than a nanosecond are not kept apart in the deck, so every edge here is
+  // a nanosecond from the last.
+  int high_word = 0;
+  int low_word = 0;
+
+  task automatic prepare(input int high, input int low);
+    logic [17:0] first = 18'(high);
+    logic [17:0] second = 18'(low);
+    for (int bit_index = 17; bit_index >= 0; bit_index--) begin
+      level_data = {first[bit_index], second[bit_index]};
       #1 level_clock = 1'b1;
       #1 level_clock = 1'b0;
     end
+    high_word = high;
+    low_word = low;
+  endtask
+
+  // callers choose only while the array is not tracking
+  task automatic choose(input logic high);
+    level_data[1] = high;
+    #1 level_load = 1'b1;
+    #1 level_load = 1'b0;
+    level = high ? high_word : low_word;
+    note("level", level, 0);
+  endtask
+
+  task automatic load_level(input int value);
+    prepare(value, value);
+    choose(1'b1);
   endtask
 
   // sweep codes from tools/sweep_levels.py
@@ -72,10 +103,6 @@ module tester (
     return (code - 512) * UnitsPerLsb + UnitsPerLsb / 2;
   endfunction
 
-  task automatic note(input string tag, input int value, input int other);
-    $display("REC %s %0.3f %0d %0d", tag, $realtime, value, other);
-  endtask
-
   task automatic release_power_down();
     @(posedge clk);
     #5 pd = 1'b0;
@@ -88,30 +115,67 @@ module tester (
     note("powerdown", 0, 0);
   endtask
 
-  // one conversion at the given level, noted with its code
+  // One conversion at the given level, noted with its code. Called just after a data-ready or
+  // while asleep or waiting, when the input gates are off.
   task automatic convert(input int at, input int index);
-    set_level(at);
+    if (at != level) load_level(at);
     @(posedge drdy);
     note("code", index, dout);
   endtask
 
-  // flip point of the comparator in compare mode: the level below which comp_out is 1
-  task automatic bisect(input string tag, input int code, input int span, input int steps);
-    int low = -span;
-    int high = span;
+  task automatic wait_firing();
+    do @(posedge clk); while (!comp_en);
+  endtask
+
+  // Flip point of the comparator in compare mode: the level below which it decides 1. The two
+  // levels that can follow a decision wait in the shadow registers. Each decision is read from
+  // the comparator once it has settled after its clock edge, and the next level is chosen then,
+  // before the next track cycle begins. The sequencer's registered decision must agree with it
+  // at the following data-ready. The first firing is let pass, so a trim code set just before
+  // has a whole cycle to settle.
+  task automatic bisect(input string tag, input int code, input int middle_guess, input int span, input int steps);
+    int low = middle_guess - span;
+    int high = middle_guess + span;
+    int middle = (low + high) >>> 1;
+    logic decided;
+    prepare(middle, middle);
+    wait_firing();
+    #(DecisionWait) if (middle != level) choose(1'b1);
     for (int step = 0; step < steps; step++) begin
-      int middle = (low + high) >>> 1;
-      set_level(middle);
-      @(posedge drdy);
-      if (comp_out) low = middle;
+      if (step < steps - 1) prepare((middle + high) >>> 1, (low + middle) >>> 1);
+      wait_firing();
+      #(DecisionWait) decided = comp;
+      if (decided) low = middle;
       else high = middle;
+      middle = (low + high) >>> 1;
+      if (step < steps - 1) choose(decided);
+      @(posedge drdy);
+      if (comp_out !== decided) note("disagree", code, step);
     end
-    note(tag, code, (low + high) >>> 1);
-    if (low == -span || high == span) note("unbracketed", code, low);
+    last_flip = middle;
+    note(tag, code, middle);
+    if (low == middle_guess - span || high == middle_guess + span) note("unbracketed", code, low);
   endtask
 
   task automatic settle(input int decisions);
     repeat (decisions) @(posedge drdy);
+  endtask
+
+  // One trim code a cycle on the aux gates while the sequencer waits after a wake-up with the
+  // override held, so the comparator never fires while a tap is read. The wait lasts 24 cycles
+  // from the third falling edge after release, which holds 16 codes after the string has settled.
+  task automatic read_taps(input int first, input int last);
+    override_code = 6'(first);
+    #150 release_power_down();
+    // the string is open until the power-down synchroniser lets go, then settles from VREFN
+    repeat (6) @(negedge clk);
+    // The sequencer registers a code on the falling edge after it is set, so the tap noted on
+    // an edge is that of the code set two edges before.
+    for (int code = first; code <= last + 2; code++) begin
+      @(negedge clk);
+      if (code >= first + 2) note("tap", code - 2, 0);
+      if (code <= last) override_code = 6'(code);
+    end
   endtask
 
   initial begin
@@ -120,7 +184,7 @@ module tester (
     case (`SCENARIO)
       // wake-up, the eight-level sweep and the full-scale ends
       "adc": begin
-        set_level(centre(sweep_code(0)));
+        load_level(centre(sweep_code(0)));
         #150 release_power_down();
         for (int repeat_index = 0; repeat_index < 3; repeat_index++) convert(centre(sweep_code(0)), 0);
         for (int index = 1; index < 8; index++) convert(centre(sweep_code(index)), index);
@@ -131,79 +195,89 @@ module tester (
       // the same inputs after two wake-ups with power-down between
       "cycle": begin
         for (int wake = 0; wake < 2; wake++) begin
-          set_level(centre(sweep_code(1)));
+          load_level(centre(sweep_code(1)));
           #150 release_power_down();
           for (int index = 1; index < 6; index += 2) convert(centre(sweep_code(index)), index);
           power_down();
         end
       end
 
-      // offsets at codes 31 and 32, +0.7 V converted, power-down, then the measured wake-up
+      // the wake-up's search, then the offset at the searched code
       "trim": begin
-        override_en = 1'b1;
-        override_code = 6'd31;
-        compare_en = 1'b1;
-        #150 release_power_down();
-        bisect("offset", 31, WideSpan, WideSteps);
-        override_code = 6'd32;
-        settle(2);
-        bisect("offset", 32, WideSpan, WideSteps);
-        compare_en = 1'b0;
-        settle(1);
-        convert(HighLevel, 0);
-        power_down();
-        override_en = 1'b0;
         compare_en = 1'b1;
         #150 release_power_down();
         wait (cal_done);
         note("searched", trim_code, 0);
-        settle(1);
-        bisect("offset", trim_code, NarrowSpan, NarrowSteps);
+        bisect("offset", trim_code, 0, 512, 6);
       end
 
-      // the searched code, then overrides one step above and below it
+      // +0.7 V converted and power-down before the measured wake-up, its search and the
+      // offset at the searched code, then overrides one step above and below it. The first
+      // wake-up holds the override, so it converts without a search.
       "override": begin
         int searched;
+        int found;
+        override_en = 1'b1;
+        load_level(HighLevel);
+        #150 release_power_down();
+        convert(HighLevel, 0);
+        power_down();
+        override_en = 1'b0;
         compare_en = 1'b1;
+        load_level(0);
         #150 release_power_down();
         wait (cal_done);
         searched = trim_code;
         note("searched", searched, 0);
-        settle(1);
-        bisect("offset", searched, NarrowSpan, NarrowSteps);
+        bisect("offset", searched, 0, 512, 6);
+        found = last_flip;
         power_down();
         override_en = 1'b1;
         override_code = 6'(searched < 63 ? searched + 1 : searched - 1);
         #150 release_power_down();
-        bisect("offset", override_code, NarrowSpan, NarrowSteps);
+        bisect("offset", override_code, found - (int'(override_code) - searched) * UnitsPerStep, 256, 6);
         if (searched > 0 && searched < 63) begin
           override_code = 6'(searched - 1);
-          settle(2);
-          bisect("offset", override_code, NarrowSpan, NarrowSteps);
+          bisect("offset", override_code, found + UnitsPerStep, 256, 6);
         end
       end
 
-      // every code from 0 to 63, then the flip points at the ends and the middle
+      // every code's tap over four wake-ups, then the flip points at 31, 32, 0 and 63
       "trimdac": begin
         override_en = 1'b1;
+        compare_en = 1'b1;
+        for (int first = 0; first < 64; first += 16) begin
+          read_taps(first, first + 15);
+          if (first < 48) power_down();
+        end
+        override_code = 6'd31;
+        bisect("offset", 31, 0, 2048, 9);
+        override_code = 6'd32;
+        bisect("offset", 32, last_flip - UnitsPerStep, 256, 6);
         override_code = 6'd0;
+        bisect("offset", 0, last_flip + 32 * UnitsPerStep, 512, 7);
+        override_code = 6'd63;
+        bisect("offset", 63, last_flip - 63 * UnitsPerStep, 512, 7);
+      end
+
+      // wake-up, the first three codes of one level and one bisected offset, for the check
+      // of the integration setting against a tighter reference
+      "converge": begin
+        load_level(centre(sweep_code(0)));
+        #150 release_power_down();
+        for (int repeat_index = 0; repeat_index < 3; repeat_index++) convert(centre(sweep_code(0)), 0);
+        note("searched", trim_code, 0);
+        load_level(0);
+        compare_en = 1'b1;
+        bisect("offset", trim_code, 0, 512, 7);
+      end
+
+      // levels only, for the test of the level register
+      "levels": begin
         compare_en = 1'b1;
         #150 release_power_down();
-        // the string is open until the power-down synchroniser lets go
-        repeat (4) @(negedge clk);
-        // one code a cycle: the sequencer registers a code on the falling edge after it is set,
-        // so the tap noted on an edge is that of the code set two edges before
-        for (int code = 0; code < 66; code++) begin
-          @(negedge clk);
-          if (code >= 2) note("tap", code - 2, 0);
-          if (code < 64) override_code = 6'(code);
-        end
-        for (int index = 0; index < 4; index++) begin
-          override_code = index == 0 ? 6'd0 : (index == 3 ? 6'd63 : 6'(30 + index));
-          settle(2);
-          if (index == 0 || index == 3) bisect("offset", override_code, EndSpan, EndSteps);
-          else bisect("offset", override_code, WideSpan, WideSteps);
-        end
+        wait (cal_done);
+        bisect("offset", trim_code, 0, 4096, 6);
       end
 
       default: $display("REC unknown_scenario 0 0 0");
