@@ -11,7 +11,7 @@ COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/t
 BENCH ?= adc
 CORNER ?= tt
 
-.PHONY: all venv cosim signoff sim test rtl-test tables levels clean
+.PHONY: all venv cosim signoff sim test rtl-test tables levels convergence clean
 
 all: venv cosim
 
@@ -50,6 +50,16 @@ rtl-test:
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o build/rtl/sar_sequencer_tb.vvp rtl/sar_sequencer.sv tb/sar_sequencer_tb.sv
 	vvp -n build/rtl/sar_sequencer_tb.vvp
+
+# The converge deck with the benches' integration setting and with the tighter reference, at every
+# corner, outside CI. The reference runs take close to an hour of one core each.
+convergence: venv cosim
+	@mkdir -p build/convergence
+	@for corner in tt ss_cold ff_hot; do for bench in converge converge_reference; do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/convergence/convergence.toml $$bench --corner $$corner \
+	    --out build/convergence/$${bench}_$$corner -j 1 > build/convergence/$${bench}_$$corner.log 2>&1 & \
+	done; done; wait
+	$(PYTHON) tools/convergence_table.py build/convergence
 
 # generated files, committed with their generators
 tables: venv

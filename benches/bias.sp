@@ -41,5 +41,6 @@ let rs = v(x1.rs) / (4 * @m.x1.xm2a.msky130_fd_pr__nfet_01v8[id])
 let gain = gm2 / (1 + gm2 * rs) / gm1
 let loop_gain = gain[last]
 echo "loop_gain = $&loop_gain"
+rusage trantime
 .endc
 .end

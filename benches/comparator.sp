@@ -108,6 +108,7 @@ echo "current_ua = $&current_ua"
 echo "kickback_uv = $&kickback_uv"
 echo "idle_na = $&idle_na"
 echo "powerdown_na = $&powerdown_na"
+rusage trantime
 .endc
 
 .end

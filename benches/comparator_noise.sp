@@ -89,6 +89,7 @@ let noise_uv = 1e6 * sqrt(variance)
 
 echo "integration_ns = $integration"
 echo "noise_uv = $&noise_uv"
+rusage trantime
 .endc
 
 .end

@@ -10,7 +10,9 @@ crp vrefp 0 10n
 vrn refn_source 0 {vrefn}
 rrn refn_source vrefn 10
 crn vrefn 0 10n
-vcm vcm 0 {vcm}
+vcm vcm_source 0 {vcm}
+rcm vcm_source vcm 10
+ccm vcm 0 10n
 
 * Each trim bit is a counter pulse (codes 0 to 63, one per tcode) in series with a move
 * pulse, which is zero until the counter has stopped: 24 from tmove, 40 from tmove+2*tcode,
@@ -37,7 +39,7 @@ vpd drivepd 0 pulse(0 {vdd} {tpd} {tedge} {tedge} 1 2)
 rpd drivepd pd 100
 
 * device under test, aux gates loaded as the comparator's
-xdut vdd 0 vrefp vrefn pd trim5 trim4 trim3 trim2 trim1 trim0 auxp auxn trimdac
+xdut vdd 0 vrefp vrefn vcm pd trim5 trim4 trim3 trim2 trim1 trim0 auxp auxn trimdac
 cgatep auxp 0 30f
 cgaten auxn 0 30f
 cwirep auxp 0 20f
@@ -46,7 +48,7 @@ cwiren auxn 0 20f
 * The default reltol leaves close to 1 mV of error at 0.9 V, as much as the common-mode limit.
 .option reltol=1e-5 vntol=1e-7
 .tran 5n {tpd+3u}
-.save v(auxp) v(auxn) v(vcm) v(vrefp) v(vrefn) i(vdd) i(vrp) i(vrn)
+.save v(auxp) v(auxn) v(vcm) v(vrefp) v(vrefn) i(vdd) i(vrp) i(vrn) i(vcm)
 
 * The read times below follow tcode = t0 = 250 ns, so tmove = 16.5 us and tpd = 18 us.
 .control
@@ -58,8 +60,9 @@ meas tran iref avg i(vrp) from=16.8u to=17u
 meas tran ipd_vdd avg i(vdd) from=20u to=21u
 meas tran ipd_refp avg i(vrp) from=20u to=21u
 meas tran ipd_refn avg i(vrn) from=20u to=21u
+meas tran ipd_cm avg i(vcm) from=20u to=21u
 let reference_ua = -iref*1e6
-let pd_na = (abs(ipd_vdd) + abs(ipd_refp) + abs(ipd_refn))*1e9
+let pd_na = (abs(ipd_vdd) + abs(ipd_refp) + abs(ipd_refn) + abs(ipd_cm))*1e9
 echo "reference_ua = $&reference_ua"
 echo "pd_na = $&pd_na"
 
@@ -125,5 +128,6 @@ end
 if abs(($final40 - $final24)/nominal - 16) > 1
   echo "Error: the move from code 24 to 40 did not move the output by 16 nominal steps"
 end
+rusage trantime
 .endc
 .end

@@ -6,6 +6,12 @@
 .model level_or d_or(rise_delay=10p fall_delay=10p)
 .model level_not d_inverter(rise_delay=10p fall_delay=10p)
 
+* Events on nets that reach no analog part are not kept in order when the analog step is longer than
+* their spacing, so every line of the tester's level interface drives a bridge, which puts a time
+* point on each of its edges.
+alevel_edges [lvclk_d lvload_d lvd1_d lvd0_d] [level_clock_edge level_load_edge level_high_edge level_low_edge] level_edge
+.model level_edge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+
 aa0 lvd1_d lvclk_d NULL NULL a0_d NULL level_flop
 aa1 a0_d lvclk_d NULL NULL a1_d NULL level_flop
 aa2 a1_d lvclk_d NULL NULL a2_d NULL level_flop

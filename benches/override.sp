@@ -1,12 +1,12 @@
-* override: the offset at the searched code, then at forced codes one step above and below
+* override: +0.7 V converted, then the search and the offset at the searched code, and at forced codes one step above and below
 .include converter.inc
-.model bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/override.vvp"] delay=2n
+.include setting.inc
+.model bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/override.vvp"] delay=4.5n
 
 .control
 set num_threads=1
-* ngspice's truncation tolerance of 1 with XSPICE parts in the deck: at 7 the step grew over the
-* latch's regeneration and trapezoidal ringing held it balanced for the whole evaluation
 save v(comp)
-tran 5n 9.6u
+tran 4n 11.7u
+rusage traniter tranpoints rejected trantime
 .endc
 .end

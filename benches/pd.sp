@@ -42,5 +42,6 @@ meas tran negative avg i(vrefn) from=1u to=3u
 meas tran common avg i(vcm) from=1u to=3u
 let total = (abs(supply) + abs(positive) + abs(negative) + abs(common)) * 1e6
 echo "current_ua = $&total"
+rusage trantime
 .endc
 .end

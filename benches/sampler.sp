@@ -53,5 +53,6 @@ echo "settle_error_lsb = $&error_zero"
 * common-mode shift of the top plates by the switch's charge, against the aux gates at VCM
 let top_cm_mv = abs(shift) * 1e3
 echo "top_cm_mv = $&top_cm_mv"
+rusage trantime
 .endc
 .end

@@ -171,3 +171,68 @@ signoff fails a pending row under which nothing fails, and a stretch row never f
 of a reduced configuration with the bias bench alone showed both. The stretch rows that wait for the
 model and the flow script were listed under the specification's keys, so they would fail every
 sign-off run; they now stand under keys without a colon, which are the project's own.
+
+Trim DAC of 534 transistors
+---------------------------
+
+The first trim DAC was 534 of the converter's 1,128 transistors: two trees of transmission gates
+with one radix-8 and one radix-4 level, and for their twelve one-hot select lines a NAND, a NOR and
+two buffers each, with an AOI magnitude decoder in front. Every whole-converter run paid for them at
+every time point. The trim DAC is now two binary 32:1 trees of single pfet_01v8_lvt switches (a
+PMOS alone passes 0.9 V at every corner, 2.8 kohm at 8 um and ss_cold). One tree serves taps 1 to
+32 and the other taps 33 to 64 in reverse order, so both take the same 5-bit index, k[4:0] inverted
+while k[5] is high, and the decoder is one multiplexer and two inverters a bit. Between codes 31 and
+32 the index stays at 31 and only the crossbar changes. The string uses one resistor unit
+everywhere, so the step is still a ratio of the reference, and its fine taps see about a third of
+the first string's resistance, which pays for the five switches in series. The new plan was reviewed
+before it was built (doc/design_review.rst, rows 21 to 26). Two of the review's findings changed it:
+with 1 um by 1 um units the mismatch of the two 38-unit sections moved the aux gates' mean by
+1.3 mV rms, so the middle of the middle section is now tied to VCM and power-down opens both ends of
+the string, and the units are 2 um by 3 um (1.23% rms) so that no single step goes over 1.25 mV.
+It is 174 transistors. The ladder bench gives 1.176 to 1.177 mV steps, a 37.0 mV reach, 13.1 to
+16.3 uA, settling to 0.056 step and a common-mode error of 0.30 mV (signoff sim of ladder at each
+corner, schematic); the 0.30 mV is the half fine unit by which the two taps sit above the middle.
+
+Tester level that passed through other words
+--------------------------------------------
+
+In compare mode the tester shifted its 18-bit level three bits at a time into the deck's register
+at the start of the one track cycle, so the input passed through the register's intermediate words
+(+185 mV, then -756 mV in one traced step) while the array tracked, and at ss_cold about 10 mV of
+that was left on the top plates. The deck now holds two shadow registers that the tester fills with
+the two levels that can follow the pending decision, one bit a clock, and a load strobe copies the
+chosen one onto the input in one step. The tester reads the comparator 15 ns after the clock edge
+that fired it, loads the next level then, and checks at the next data-ready that the sequencer
+registered the same decision. A first version shifted every 0.25 ns and its words arrived shifted
+by a group, and with 1 ns between edges the words were still wrong once the decks took 4 ns steps
+(the first conversion of code 78's level read 546). XSPICE events on nets that reach no analog part
+are not kept in order when several fall into one analog step, so every line of the level interface
+now also drives a bridge, which puts a time point on each of its edges, and the edges are a
+nanosecond apart. tests/test_level_register.py runs the register with the sequencer and tester in
+ngspice at the converter decks' 4 ns step and checks that the input moves only while the array holds
+or CAL isolates it, never leaves the span between two loaded words, and holds no other word. It
+fails on the register without the bridges.
+
+Trim DAC taps read before they had settled
+------------------------------------------
+
+The trimdac bench read every tap one cycle after its code was set, and partly while the comparator
+fired, and its steps alternated between short and long: 1.05 to 1.33 mV at ff_hot in a run with the
+new trim DAC (signoff sim of trimdac, ff_hot, schematic), against 1.176 to 1.177 mV on the trim DAC
+alone. One cycle leaves about 0.05 step of the differential settling, and the steps are the
+differences of two such readings, which is all of the 1.25 mV limit's margin. Each code now has two
+cycles on the aux gates before it is read, while the sequencer waits after a wake-up with the
+override held, so the comparator never fires during the reading. Six wake-ups of eleven codes read
+all 64.
+
+Co-simulation time running backwards
+------------------------------------
+
+With the tester acting between clock edges, some runs printed "time reversal ... in Icarus Shim
+VPI" and signoff voided them (trim at ss_cold, mismatch sample 2). d_cosim pushes an output of
+Icarus straight through when the analog step passed it by less than the model's delay, and
+otherwise shortens the step to make room for it, and ngspice sometimes retried that step from a time
+before the one Icarus had reached. The converter decks now take a 4 ns maximum step (the tran's
+print step) and give d_cosim a delay of 4.5 ns, so every output is late by exactly 4.5 ns and no step
+is ever shortened. The sequencer's outputs reach the analog blocks 4.5 ns after their clock edge
+instead of 2 ns, which leaves the array 26 ns to settle in the low half of the clock.

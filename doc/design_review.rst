@@ -4,7 +4,8 @@ Design review
 The plan of guidetrimsar was reviewed before any design work by reviewers who saw only the
 specification and the plan. Each fault below was shown with a failing case, fixed in the plan, and
 is covered by the test or run in its last column. Rows 1 to 11 are the first review of the plan, rows
-12 and 13 a second one. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
+12 and 13 a second one, rows 14 to 20 the review of the first whole converter, and rows 21 to 26 the
+review of the second trim DAC, which was given the specification and the new trim DAC's plan alone. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
 at the corners of its rows; a test is under tests/ and runs with ``make test``.
 
 .. list-table::
@@ -114,3 +115,97 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
        decision.
      - sampler bench prints top_cm_mv (row top_plate_common_mode, at most 2 mV). trimdac bench
        measures the flip points in compare mode of the whole converter.
+   * - 14
+     - The converter decks integrated trapezoidally at ngspice's default tolerance, which does not
+       follow the latch's regeneration. One input at the centre of code 78 read 80, 80 and 78, the
+       sweep's INL read 4.2 to 5.05 LSB and the residuals clustered near -5 mV.
+     - high
+     - An integration setting (benches/setting.inc) checked against a tighter reference at each
+       corner, to the code and to 0.1 mV of bisected offset.
+     - Convergence table in doc/design_notes.rst, from the converge and converge_reference decks.
+   * - 15
+     - CI took 104 of its 120 minutes on 8 cores, and the converged setting costs more.
+     - high
+     - A trim DAC of 174 transistors, sequences that hold only what their rows need, and a short step
+       only while the comparator fires.
+     - The wall time that .ci/run prints, and the README's bench table.
+   * - 16
+     - The trim DAC was 534 of the converter's 1,128 transistors, most of them decoders and select
+       buffers.
+     - medium
+     - Binary PMOS trees that share five index lines, so the decoder is one multiplexer and two
+       inverters a bit: 174 transistors. Reviewed before it was built (rows 21 to 26).
+     - Device count in cells/trimdac.spice (tests/test_generated.py); ladder and trimdac benches.
+   * - 17
+     - The trimdac bench read the taps one code a cycle while the comparator fired, so above code 22
+       its steps alternated between 0.24 and 2.1 mV.
+     - medium
+     - Each tap is read at the end of its cycle while the sequencer waits after a wake-up with the
+       override held, so the comparator never fires during the reading.
+     - trimdac bench, every code at every corner.
+   * - 18
+     - In one of eight samples the search kept code 30 where compare mode put the flip between 31
+       and 32.
+     - medium
+     - Traced on the converged benches with the glitch of row 19 removed.
+     - trim bench, eight samples at every corner.
+   * - 19
+     - In compare mode the tester shifted its level into the deck's register during the track cycle,
+       so the input passed through intermediate words (+185 mV, then -756 mV).
+     - high
+     - The tester fills two shadow registers with the two levels that can follow a decision and
+       loads the chosen one onto the input in one step, 15 ns after the comparator fired, outside
+       the track cycle.
+     - tests/test_level_register.py runs the deck's register in ngspice with the sequencer and
+       tester, and checks that the input moves only while the array holds and never through another
+       word. trim, override and trimdac benches at ss_cold.
+   * - 20
+     - At ff_hot, mismatch sample 8, moving from code 31 to 32 moved the flip by a tenth of the aux
+       difference.
+     - high
+     - Traced on the converged setting and the new trim DAC.
+     - trimdac bench's gain check at every corner (a run outside 0.9 to 1.1 fails). trim bench at
+       ff_hot.
+   * - 21
+     - With unit mismatch (2.97% rms for a 1 um by 1 um res_high_po unit), the mean of the aux gates
+       follows the ratio of the two 38-unit sections: 1.3 mV rms, with 59 of 100 dies over 1 mV at some
+       code.
+     - high
+     - The middle of the 4-unit middle section is tied to VCM, and power-down opens both ends of the
+       string, which then rests at VCM.
+     - ladder bench on eight mismatch samples at tt (row ladder_common_mode_mismatch, at most 1 mV).
+   * - 22
+     - The step across codes 31 and 32 rests on one fine unit, so with 2.97% unit mismatch about 2%
+       of dies exceed 1.25 mV there, and a network Monte Carlo put 17% over at some code.
+     - medium
+     - Units of 2 um by 3 um (1.23% rms), every unit of the string alike, so the step stays a ratio of
+       the reference.
+     - ladder bench on eight mismatch samples at tt (rows trim_step_mismatch and
+       trim_range_mismatch).
+   * - 23
+     - A mid tap sees about 35 units for its common mode, not the 16 that the plan gave, so after an
+       upward polarity flip (16 to 32) the aux gates' mean was still 4 to 11 mV off at the first
+       decision.
+     - low
+     - The VCM tie halves the common-mode resistance. The search has one polarity flip (32 to 16),
+       which leaves 0.4 mV or less, and the tester lets a firing pass after every code it sets.
+     - trim bench (search), trimdac bench (bisections after a code change).
+   * - 24
+     - In power-down the taps fell to VREFN, and after release their common mode took 320 to 400 ns
+       to come within 1 mV, against one settling cycle before the first trial.
+     - low
+     - The string rests at VCM in power-down (row 21), so nothing has to settle.
+     - trim bench: the search starts 24 cycles after release.
+   * - 25
+     - The count of 171 transistors left out the six two-inverter buffers on TRIM.
+     - low
+     - The buffers are sar_analog's input buffers, counted there, as the first trim DAC's count of 534
+       did. The trim DAC itself is 174 transistors after rows 21 and 22.
+     - tests/test_generated.py counts cells/trimdac.spice.
+   * - 26
+     - The resistor body's temperature coefficient is positive, so the highest unit resistance and
+       the lowest string current (12.35 uA) are at ss, 1.62 V, 105 C with high resistors, which the
+       locked corners do not include.
+     - low
+     - That crossing is one of the crossed corners of the block benches.
+     - make crossed, ladder bench (doc/crossed_corners.rst).

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import trimdac_netlist
@@ -9,10 +10,82 @@ def test_trimdac_netlist_is_the_generators():
     assert (ROOT / "cells/trimdac.spice").read_text() == trimdac_netlist.netlist()
 
 
-def test_trimdac_taps_are_symmetric_about_the_midpoint():
-    text = trimdac_netlist.netlist()
-    assert "tap33" in text and "tap64" in text and "tap1 " in text
-    assert ".subckt trimdac VDD VSS VREFP VREFN PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AUXP AUXN" in text
+def subcircuits(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = {"ports": words[2:], "lines": []}
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and words and words[0][0] in "XxCc":
+            found[name]["lines"].append(words)
+    return found
+
+
+def transistors(cells, name):
+    count = 0
+    for words in cells[name]["lines"]:
+        model = [word for word in words if "=" not in word][-1]
+        if model in cells:
+            count += transistors(cells, model)
+        elif "fet" in model:
+            count += 1
+    return count
+
+
+def test_trimdac_has_at_most_180_transistors():
+    cells = subcircuits(trimdac_netlist.netlist())
+    assert 150 < transistors(cells, "trimdac") <= 180
+
+
+def conducting(code, words):
+    """Whether a tree or crossbar PMOS conducts for this code, from the net on its gate."""
+    bits = [code >> bit & 1 for bit in range(6)]
+    index = [bit ^ bits[5] for bit in bits[:5]]
+    gate = words[2]
+    if gate == "TRIM5":
+        return bits[5] == 0
+    if gate == "k5b":
+        return bits[5] == 1
+    match = re.fullmatch(r"i(\d)(b?)", gate)
+    assert match, f"unexpected gate {gate}"
+    return index[int(match.group(1))] == (1 if match.group(2) else 0)
+
+
+def tap_on(net, code, switches):
+    """Follow conducting switches from an aux gate down to the string."""
+    seen, frontier = {net}, [net]
+    while frontier:
+        node = frontier.pop()
+        for words in switches:
+            ends = {words[1], words[3]}
+            if node in ends and conducting(code, words):
+                other = (ends - {node}).pop()
+                if other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+    taps = [int(node[3:]) for node in seen if re.fullmatch(r"tap\d+", node)]
+    assert len(taps) == 1, f"code {code}: {net} reaches taps {taps}"
+    return taps[0]
+
+
+def test_trimdac_decoder_is_the_one_the_tree_expects():
+    cells = subcircuits(trimdac_netlist.netlist())
+    muxes = [words for words in cells["trimdac"]["lines"] if words[-1] == "trimdac_mux"]
+    # trimdac_mux A B S SB Y: Y is A while S is high, so the index is k[j] inverted while k[5] is high
+    assert cells["trimdac_mux"]["ports"][:5] == ["A", "B", "S", "SB", "Y"]
+    assert sorted(words[1:6] for words in muxes) == [[f"k{bit}b", f"TRIM{bit}", "TRIM5", "k5b", f"i{bit}"] for bit in range(5)]
+
+
+def test_trimdac_taps_differ_by_2k_minus_63_about_the_middle():
+    cells = subcircuits(trimdac_netlist.netlist())
+    switches = [words for words in cells["trimdac"]["lines"] if "sky130_fd_pr__pfet_01v8_lvt" in words]
+    for code in range(64):
+        positive, negative = tap_on("AUXP", code, switches), tap_on("AUXN", code, switches)
+        assert positive - negative == 2 * code - 63
+        assert positive + negative == 65
 
 
 def test_tables_say_they_are_generated():

@@ -19,9 +19,12 @@ def tool(name):
     return path
 
 
-def level_problems(level, track, words):
-    """Moves of the input that start or end while the array tracks, or that pass outside the
-    span between the word before and the word after, and held values that are no word."""
+def level_problems(level, track, words, calibrating=None):
+    """Moves of the input while the array tracks it (not while CAL isolates the input), moves that
+    pass outside the span between the word before and the word after, and held values that are no
+    word."""
+    if calibrating is None:
+        calibrating = numpy.zeros_like(track)
     problems = []
     moving = numpy.flatnonzero(numpy.abs(numpy.diff(level)) > 1e-9)
     groups = numpy.split(moving, numpy.flatnonzero(numpy.diff(moving) > 1) + 1) if len(moving) else []
@@ -32,7 +35,8 @@ def level_problems(level, track, words):
         path = level[first:last + 1]
         if path.min() < low or path.max() > high:
             problems.append(f"intermediate value on the way from {before:.6g} to {after:.6g} V")
-        if track[first:last + 1].max() > HALF_SUPPLY:
+        tracking = (track[first:last + 1] > HALF_SUPPLY) & (calibrating[first:last + 1] < HALF_SUPPLY)
+        if tracking.any():
             problems.append(f"move from {before:.6g} to {after:.6g} V while tracking")
         for value in (before, after):
             units = value / LEVEL_VOLTS
@@ -49,31 +53,33 @@ def run_levels(folder):
     (folder / "run.sp").write_text(deck)
     done = subprocess.run([tool("ngspice"), "-b", "run.sp"], capture_output=True, text=True, cwd=folder)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    table = read_table(folder / "levels.txt", ["time", "v(vdiff)", "v(track)"])
+    table = read_table(folder / "levels.txt", ["time", "v(vdiff)", "v(track)", "v(cal)"])
     words = {0, *[value for _, value, _ in records(done.stdout, "level")]}
-    return done.stdout, table["v(vdiff)"], table["v(track)"], words
+    return done.stdout, table["v(vdiff)"], table["v(track)"], table["v(cal)"], words
 
 
 def test_level_moves_in_one_step_outside_track(tmp_path):
-    log, level, track, words = run_levels(tmp_path)
+    log, level, track, calibrating, words = run_levels(tmp_path)
     assert records(log, "done") and not records(log, "disagree")
-    assert len(words) >= 6
-    assert numpy.ptp(level) > 1e-3
-    assert level_problems(level, track, words) == []
+    assert len(words) >= 10
+    assert numpy.ptp(level) > 0.5
+    assert level_problems(level, track, words, calibrating) == []
 
 
 def test_level_check_sees_a_glitch_and_a_move_in_track(tmp_path):
-    _, level, track, words = run_levels(tmp_path)
+    _, level, track, calibrating, words = run_levels(tmp_path)
     moves = numpy.flatnonzero(numpy.abs(numpy.diff(level)) > 1e-9)
+    moves = moves[calibrating[moves] < HALF_SUPPLY]
 
     glitch = level.copy()
     glitch[moves[0] - 3] = glitch[moves[0] - 3] + 0.25
-    assert any("intermediate" in problem for problem in level_problems(glitch, track, words))
+    assert any("intermediate" in problem for problem in level_problems(glitch, track, words, calibrating))
 
     tracking = track.copy()
     tracking[moves[0]] = 1.8
-    assert any("while tracking" in problem for problem in level_problems(level, tracking, words))
+    assert any("while tracking" in problem for problem in level_problems(level, tracking, words, calibrating))
+    assert level_problems(level, tracking, words, numpy.full_like(track, 1.8)) == []
 
     stranger = level.copy()
     stranger[moves[-1] + 1:] += 3 * LEVEL_VOLTS
-    assert any("not a word" in problem for problem in level_problems(stranger, track, words))
+    assert any("not a word" in problem for problem in level_problems(stranger, track, words, calibrating))

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUTER = 38
 MIDDLE = 4
 FINE = 64
-UNIT = "w=1 l=1"
+UNIT = "w=2 l=3"
 
 # tree and crossbar switch, pfet_01v8_lvt: 22.4 kohm*um at 0.9 V ss_cold in tables/switch_ron.csv
 SWITCH_W = 8
@@ -44,25 +44,30 @@ def helpers():
 
 
 def body():
-    lines = [".subckt trimdac VDD VSS VREFP VREFN PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AUXP AUXN"]
+    lines = [".subckt trimdac VDD VSS VREFP VREFN VCM PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AUXP AUXN"]
 
-    lines += ["", "* power-down opens the string at the top, so every tap falls to VREFN",
-              fet("XMPD", "top", "PD", "VREFP", "VDD", "pfet_01v8", 100, 0.15,
-                  "66 ohm at 1.3 V tt (6.6 kohm*um, tables/switch_ron.csv), its drop offsets the half unit the taps sit above the middle", fingers=10)]
+    lines += ["", "* power-down opens both ends of the string, which then rests at VCM",
+              "XPDB PD pdb VDD VSS trimdac_inv",
+              fet("XMPDP", "top", "PD", "VREFP", "VDD", "pfet_01v8", 100, 0.15,
+                  "66 ohm at 1.3 V tt, 6.6 kohm*um in tables/switch_ron.csv", fingers=10),
+              fet("XMPDN", "bottom", "pdb", "VREFN", "VSS", "nfet_01v8", 20, 0.15,
+                  "65 ohm at 0.5 V tt, 1.3 kohm*um, so the two switches drop alike", fingers=4)]
 
     lines += ["", "* string"]
     upper = ["top", *(f"u{n}" for n in range(1, OUTER)), "tap64"]
     for n in range(OUTER):
-        lines.append(f"XRU{n} {upper[n]} {upper[n + 1]} VSS sky130_fd_pr__res_high_po {UNIT} $ one unit everywhere, so the step is a ratio of the reference")
-    middle = ["tap64", *(f"mid{n}" for n in range(1, MIDDLE)), "tap0"]
+        lines.append(f"XRU{n} {upper[n]} {upper[n + 1]} VSS sky130_fd_pr__res_high_po {UNIT} $ 690 ohm at tt, one unit everywhere so the step is a ratio of the reference")
+    # The middle of the middle section is tied to VCM. Unit mismatch in the two 38-unit sections
+    # would otherwise move the aux gates' mean by about 1.3 mV rms.
+    middle = ["tap64", "mid1", "VCM", "mid3", "tap0"]
     for n in range(MIDDLE):
         lines.append(f"XRM{n} {middle[n]} {middle[n + 1]} VSS sky130_fd_pr__res_high_po {UNIT} $ middle section, the fine string across it")
-    lower = ["tap0", *(f"l{n}" for n in range(1, OUTER)), "VREFN"]
+    lower = ["tap0", *(f"l{n}" for n in range(1, OUTER)), "bottom"]
     for n in range(OUTER):
         lines.append(f"XRL{n} {lower[n]} {lower[n + 1]} VSS sky130_fd_pr__res_high_po {UNIT} $ one unit everywhere")
     lines += ["", "* fine string, tap 0 at the bottom"]
     for n in range(FINE):
-        lines.append(f"XRF{n} tap{n} tap{n + 1} VSS sky130_fd_pr__res_high_po {UNIT} $ 0.59 mV a unit at tt")
+        lines.append(f"XRF{n} tap{n} tap{n + 1} VSS sky130_fd_pr__res_high_po {UNIT} $ 0.59 mV a unit, 1.2% mismatch rms at 2 um by 3 um")
 
     lines += ["", "* index i = k[4:0], inverted while k[5] is high"]
     lines.append("XKB5 TRIM5 k5b VDD VSS trimdac_inv")

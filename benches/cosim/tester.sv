@@ -161,20 +161,19 @@ module tester (
     repeat (decisions) @(posedge drdy);
   endtask
 
-  // One trim code a cycle on the aux gates while the sequencer waits after a wake-up with the
-  // override held, so the comparator never fires while a tap is read. The wait lasts 24 cycles
-  // from the third falling edge after release, which holds 16 codes after the string has settled.
+  // Trim codes on the aux gates while the sequencer waits after a wake-up with the override
+  // held, so the comparator never fires while a tap is read. Each code is set a cycle before the
+  // reading of the one before it and has two cycles on the aux gates when it is read. The wait
+  // starts at the third falling edge after release and lasts 24 cycles, which holds eleven codes.
   task automatic read_taps(input int first, input int last);
     override_code = 6'(first);
-    #150 release_power_down();
-    // the string is open until the power-down synchroniser lets go, then settles from VREFN
-    repeat (6) @(negedge clk);
-    // The sequencer registers a code on the falling edge after it is set, so the tap noted on
-    // an edge is that of the code set two edges before.
-    for (int code = first; code <= last + 2; code++) begin
+    release_power_down();
+    repeat (3) @(negedge clk);
+    for (int code = first; code <= last; code++) begin
       @(negedge clk);
-      if (code >= first + 2) note("tap", code - 2, 0);
-      if (code <= last) override_code = 6'(code);
+      #1 if (code < last) override_code = 6'(code + 1);
+      @(negedge clk);
+      note("tap", code, 0);
     end
   endtask
 
@@ -242,13 +241,13 @@ module tester (
         end
       end
 
-      // every code's tap over four wake-ups, then the flip points at 31, 32, 0 and 63
+      // every code's tap over six wake-ups, then the flip points at 31, 32, 0 and 63
       "trimdac": begin
         override_en = 1'b1;
         compare_en = 1'b1;
-        for (int first = 0; first < 64; first += 16) begin
-          read_taps(first, first + 15);
-          if (first < 48) power_down();
+        for (int first = 0; first < 64; first += 11) begin
+          read_taps(first, first + 10 < 63 ? first + 10 : 63);
+          if (first + 11 < 64) power_down();
         end
         override_code = 6'd31;
         bisect("offset", 31, 0, 2048, 9);
@@ -274,10 +273,11 @@ module tester (
 
       // levels only, for the test of the level register
       "levels": begin
+        load_level(centre(sweep_code(0)));
         compare_en = 1'b1;
         #150 release_power_down();
         wait (cal_done);
-        bisect("offset", trim_code, 0, 4096, 6);
+        bisect("offset", trim_code, 0, 4096, 10);
       end
 
       default: $display("REC unknown_scenario 0 0 0");
