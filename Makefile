@@ -11,7 +11,9 @@ COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/t
 BENCH ?= adc
 CORNER ?= tt
 
-.PHONY: all venv cosim signoff sim test rtl-test tables levels clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all venv cosim layout picture signoff sim test rtl-test tables levels clean
 
 all: venv cosim
 
@@ -30,8 +32,18 @@ build/cosim/%.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -DSCENARIO=\"$*\" -o $@ $(COSIM_SOURCES)
 
+# the drawn core, from its gdstk script; the GDS is never committed
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py $(PYTHON)
+	$(PYTHON) layout/core.py $@
+
+# the picture in doc/, from the built GDS, with a Python that has KLayout's module
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/core.gds doc/core_layout.png
+
 # every configuration in signoff/, whole, then the open items
-signoff: venv cosim
+signoff: venv cosim layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \

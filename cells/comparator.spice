@@ -44,8 +44,6 @@ XMlatchnp xp xn sp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 XMlatchnn xn xp sn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMlatchnp
 XMlatchpp xp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts 0.5 V below VDD at ss_cold, tables/gmid_pfet_01v8_lvt.csv L=0.35
 XMlatchpn xn xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMlatchpp
-Cwirexp xp VSS 2f $ wire estimate
-Cwirexn xn VSS 2f $ wire estimate
 
 * reset
 XMresetxp xp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fully driven, settles in well under the reset phase

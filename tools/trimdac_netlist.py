@@ -69,9 +69,7 @@ def body():
     for bit in range(5):
         lines += [f"XKB{bit} TRIM{bit} k{bit}b VDD VSS trimdac_inv",
                   f"XI{bit} k{bit}b TRIM{bit} TRIM5 k5b i{bit} VDD VSS trimdac_mux",
-                  f"XIB{bit} i{bit} i{bit}b VDD VSS trimdac_inv",
-                  f"Cwirei{bit} i{bit} VSS 20f $ wire estimate",
-                  f"Cwireib{bit} i{bit}b VSS 20f $ wire estimate"]
+                  f"XIB{bit} i{bit} i{bit}b VDD VSS trimdac_inv"]
 
     # a PMOS switch that passes when index bit j is 1 has its gate on ijb
     for tree, tap in (("l", lambda index: 1 + index), ("u", lambda index: 64 - index)):
@@ -84,7 +82,6 @@ def body():
                 lines.append(switch(f"XS{tree}{level}_{j}_0", nodes[2 * j], node, f"i{level}"))
                 lines.append(switch(f"XS{tree}{level}_{j}_1", nodes[2 * j + 1], node, f"i{level}b"))
             nodes = out
-        lines.append(f"Cwiretree{tree} tree{tree} VSS 10f $ wire estimate")
 
     lines += ["", "* polarity crossbar: tree L to AUXP while k[5] is low",
               switch("XXPL", "treel", "AUXP", "TRIM5"),
@@ -94,9 +91,7 @@ def body():
 
     lines += ["", "* aux gate decoupling",
               f"XCP AUXP VSS sky130_fd_pr__cap_mim_m3_1 w={DECAP:g} l={DECAP:g} $ 0.24 pF at tt, 0.21 pF at ff_hot",
-              f"XCN AUXN VSS sky130_fd_pr__cap_mim_m3_1 w={DECAP:g} l={DECAP:g} $ 0.24 pF at tt, 0.21 pF at ff_hot",
-              "Cwireauxp AUXP VSS 10f $ wire estimate",
-              "Cwireauxn AUXN VSS 10f $ wire estimate"]
+              f"XCN AUXN VSS sky130_fd_pr__cap_mim_m3_1 w={DECAP:g} l={DECAP:g} $ 0.24 pF at tt, 0.21 pF at ff_hot"]
     lines.append(".ends trimdac")
     return lines
 

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Renders build/gds/core.gds to doc/core_layout.png with KLayout's Python module."""
+
+import pathlib
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LAYERS = pathlib.Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# drawn layers only, so the picture shows devices and wiring rather than markers
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+
+
+def main():
+    source = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "core.gds"
+    target = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "core_layout.png"
+    if not source.exists():
+        sys.exit(f"{source} is missing: run make layout first")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(source))
+    if LAYERS.exists():
+        view.load_layer_props(str(LAYERS))
+    layout = view.cellview(0).layout()
+    for node in view.each_layer():
+        info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        node.visible = bool(info) and (info.layer, info.datatype) in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+    box = layout.top_cell().dbbox()
+    width = 1400
+    height = int(width * box.height() / box.width())
+    view.save_image(str(target), width, height)
+    print(f"wrote {target} ({target.stat().st_size // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()
