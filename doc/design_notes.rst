@@ -171,3 +171,16 @@ signoff fails a pending row under which nothing fails, and a stretch row never f
 of a reduced configuration with the bias bench alone showed both. The stretch rows that wait for the
 model and the flow script were listed under the specification's keys, so they would fail every
 sign-off run; they now stand under keys without a colon, which are the project's own.
+
+First core layout against the two rule decks
+--------------------------------------------
+
+The first drawn core matched its schematic but failed DRC in four ways. Each ntap's own well stuck
+out 0.05 to 0.1 um past its row's well, which left slivers under the 0.84 um well width. The gate
+bars of the 0.15 um reset and mirror fingers were cut to the gate edges, narrower than the contacts
+on them. The via3 under each capacitor strap was only half covered where the strap met its track.
+Magic's full rules also hold every diffusion within 15 um of a tap of the other type (LU.2, LU.3),
+which the KLayout deck does not check, and the tree rows and the comparator's NMOS row had taps only
+at their ends. Row wells now reach past every tap's well, the bars reach 0.2 um past the outer
+gates, each landing on met4 has its own pad, and the rows carry unconnected taps every 11 um and
+between the comparator's NMOS devices.

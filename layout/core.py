@@ -102,24 +102,24 @@ def implants(d, model, x0, y0, x1, y1):
         d.box("hvtp", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
 
-def contacts(d, x, y0, y1, pitch, size, enclosure=0.0):
-    """A column of square cuts centred on x between y0 and y1; returns the span of the cuts."""
+def contacts(y0, y1, pitch, size, enclosure=0.0):
+    """As many cuts as fit between y0 and y1, centred: (first edge, last edge, each cut's lower edge)."""
     count = max(1, math.floor((y1 - y0 - 2 * enclosure - size) / pitch + 1e-9) + 1)
     span = size + (count - 1) * pitch
     start = snap((y0 + y1 - span) / 2)
     return start, start + span, [start + n * pitch for n in range(count)]
 
 
-def strip(d, x, y0, y1, net, side, tap=False):
+def strip(d, x, y0, y1, net, side):
     """Licons, li1, mcons and a met1 bar on a diffusion or tap column from y0 to y1."""
-    first, last, cuts = contacts(d, x, y0, y1, 0.34, 0.17, 0.1)
+    first, last, cuts = contacts(y0, y1, 0.34, 0.17, 0.1)
     for y in cuts:
         d.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
     low, high = first - 0.08, last + 0.08
     if high - low < 0.36:
         low, high = (low + high) / 2 - 0.18, (low + high) / 2 + 0.18
     d.box("li", x - 0.085, low, x + 0.085, high)
-    first, last, cuts = contacts(d, x, low, high, 0.36, 0.17)
+    first, last, cuts = contacts(low, high, 0.36, 0.17)
     for y in cuts:
         d.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
     low, high = first - 0.06, last + 0.06
@@ -188,8 +188,7 @@ def fingers(d, model, x, y0, width, length, nets, gate_nets, strip_side="up", pa
     strips = [(x + n * pitch, net, strip_side) for n, net in enumerate(nets)]
     gates = [(x + (n + 0.5) * pitch, net, x + (n + 0.5) * pitch, "down" if pads == "down" else "up") for n, net in enumerate(gate_nets)]
     bar = (gate_nets[0], gates[0][0], bar_side) if bar_side else None
-    x0, x1 = island(d, model, y0, width, length, strips, gates, pads, bar)
-    return x1
+    return island(d, model, y0, width, length, strips, gates, pads, bar)[1]
 
 
 def tap(d, x, y0, y1, kind, net="", side=None):
@@ -233,7 +232,6 @@ def resistor(d, x, y, width, length, nets, sides, horizontal=False):
     rect("rpm", -marker, -reach - 0.2, marker, reach + 0.2)
     columns = [-0.18, 0.18] if width >= 0.7 else [0.0]
     metal = max(half - 0.05, 0.125)
-    pins = []
     for sign, net, side in zip((-1, 1), nets, sides):
         near, far = sorted((sign * length / 2, sign * (length / 2 + 2.0)))
         rect("licon", -0.095, near, 0.095, far)
@@ -246,10 +244,8 @@ def resistor(d, x, y, width, length, nets, sides, horizontal=False):
         lo, hi = sorted((sign * (length / 2 - 0.055), sign * (length / 2 + 2.05)))
         rect("met1", -metal, lo, metal, hi)
         middle = sign * (length / 2 + 1.0)
-        pins.append((x + middle, y) if horizontal else (x, y + middle))
         if side:
-            d.pin(*pins[-1], net, side)
-    return pins
+            d.pin(*((x + middle, y) if horizontal else (x, y + middle)), net, side)
 
 
 def mim(d, x0, y0, width, length, top_net, bottom_net):
@@ -279,21 +275,21 @@ def mim(d, x0, y0, width, length, top_net, bottom_net):
 LOW_PAD, GAP = 0.55, 1.75
 
 
-def gate_path(d, x, length, y_from, y_to, pad_x, pad_y):
+def gate_path(d, x, length, y_from, pad_x, pad_y):
     d.box("poly", x - length / 2, min(y_from, pad_y - 0.165), x + length / 2, max(y_from, pad_y + 0.165))
     d.box("poly", min(pad_x, x - length / 2), pad_y - 0.165, max(pad_x, x + length / 2), pad_y + 0.165)
 
 
-def inverter(d, x, base, zone, nmos, pmos, a, y, y_side="up", a_side="down"):
+def inverter(d, x, base, zone, nmos, pmos, a, y):
     (wn, ln, model_n), (wp, lp, model_p) = nmos, pmos
     length = max(ln, lp)
     gate, drain, top = x + HALF_STRIP + length / 2, x + STRIP + length, base + zone + GAP
-    island(d, model_n, base, wn, ln, [(x, "VSS", "down"), (drain, y, "down" if y_side == "down" else None)], [(gate, a, None, None)], None)
-    island(d, model_p, top, wp, lp, [(x, "VDD", "up"), (drain, y, "up" if y_side == "up" else None)], [(gate, a, None, None)], None)
+    island(d, model_n, base, wn, ln, [(x, "VSS", "down"), (drain, y, None)], [(gate, a, None, None)], None)
+    island(d, model_p, top, wp, lp, [(x, "VDD", "up"), (drain, y, "up")], [(gate, a, None, None)], None)
     d.box("poly", gate - ln / 2, base + wn, gate + ln / 2, top)
     pad_x, pad_y = drain + 0.45, base + wn + LOW_PAD
-    gate_path(d, gate, ln, pad_y, pad_y, pad_x, pad_y)
-    poly_pad(d, pad_x, pad_y, a, a_side)
+    gate_path(d, gate, ln, pad_y, pad_x, pad_y)
+    poly_pad(d, pad_x, pad_y, a, "down")
     d.box("li", drain - 0.085, base + wn - 0.3, drain + 0.085, top + 0.3)
     return pad_x + 0.165
 
@@ -310,7 +306,7 @@ def nor2(d, x, base, zone, nmos, pmos, y, a, b):
     pad_y = base + wn + LOW_PAD
     for (g, net), pad_x in zip(gates, (x - 0.45, x + 2 * pitch + 0.45)):
         d.box("poly", g - ln / 2, base + wn, g + ln / 2, top)
-        gate_path(d, g, ln, pad_y, pad_y, pad_x, pad_y)
+        gate_path(d, g, ln, pad_y, pad_x, pad_y)
         poly_pad(d, pad_x, pad_y, net, "up")
     d.box("li", x + 2 * pitch - 0.085, base + wn - 0.3, x + 2 * pitch + 0.085, top + 0.3)
     return x + 2 * pitch + 0.615
@@ -331,7 +327,7 @@ def mux(d, x, base, zone, nmos, pmos, a, b, s, sb, y):
     for g, length, y_from, pad_x, pad_y, net, side in (
             (x + pitch / 2, ln, base + wn, left, low, s, "down"), (x + 1.5 * pitch, ln, base + wn, right, low, sb, "down"),
             (x + pitch / 2, lp, top, left, high, sb, "up"), (x + 1.5 * pitch, lp, top, right, high, s, "up")):
-        gate_path(d, g, length, y_from, pad_y, pad_x, pad_y)
+        gate_path(d, g, length, y_from, pad_x, pad_y)
         poly_pad(d, pad_x, pad_y, net, side)
     for c in columns:
         d.box("li", c - 0.085, base + wn - 0.3, c + 0.085, top + 0.3)
@@ -405,7 +401,7 @@ def wire(rows, fixed_trunks=()):
     channels = [collections.defaultdict(list) for _ in range(count + 1)]
     for index, row in enumerate(rows):
         for pin in row.pins:
-            channels[index if pin.side == "down" else index + 1][pin.net].append((index, pin))
+            channels[index if pin.side == "down" else index + 1][pin.net].append(pin)
 
     # trunks, placed near the middle of their pins
     spans = collections.defaultdict(list)
@@ -414,7 +410,7 @@ def wire(rows, fixed_trunks=()):
             spans[net].append(k)
     trunks, taken = {}, []
     for net in sorted((net for net, ks in spans.items() if len(ks) > 1), key=lambda net: -len(spans[net])):
-        xs = sorted(pin.x for k in spans[net] for _, pin in channels[k][net])
+        xs = sorted(pin.x for k in spans[net] for pin in channels[k][net])
         low, high = min(spans[net]), max(spans[net])
         centre = snap(xs[len(xs) // 2])
         for step in range(2000):
@@ -423,6 +419,8 @@ def wire(rows, fixed_trunks=()):
             clear = clear and all(abs(x - other) >= TRUNK_PITCH or not low <= k <= high for other, k in fixed_trunks)
             if clear:
                 break
+        else:
+            raise SystemExit(f"no room for the trunk of {net}")
         trunks[net] = x
         taken.append((x, low, high))
 
@@ -431,8 +429,9 @@ def wire(rows, fixed_trunks=()):
     for k, nets in enumerate(channels):
         spans_here = {}
         for net, pins in nets.items():
-            xs = [pin.x for _, pin in pins] + ([trunks[net]] if net in trunks else [])
-            direct = len(pins) == 2 and net not in trunks and pins[0][1].x == pins[1][1].x and pins[0][1].side != pins[1][1].side
+            xs = [pin.x for pin in pins] + ([trunks[net]] if net in trunks else [])
+            # a pin above joined to one straight below needs no track
+            direct = len(pins) == 2 and net not in trunks and pins[0].x == pins[1].x and pins[0].side != pins[1].side
             if not direct:
                 left, right = min(xs) - 0.2, max(xs) + 0.2
                 if right - left < 0.8:
@@ -460,9 +459,6 @@ def wire(rows, fixed_trunks=()):
         whole.place(row, snap(y - low))
         y += high - low
     tops = [0.0] + [bottom + (row.extent()[1] - row.extent()[0]) for bottom, row in zip(bottoms, rows)]
-    placed = collections.defaultdict(list)
-    for pin in whole.pins:
-        placed[pin.net].append(pin)
 
     channel_pins = [collections.defaultdict(list) for _ in range(count + 1)]
     offset = 0
@@ -558,7 +554,7 @@ def string_row():
             even = (k - run.start) % 2 == 0
             heads[k, "top"], heads[k, "bottom"] = (second, first) if even else (first, second)
     # pins: the chain's free ends, every tap, the middle section's ends
-    for k in [-2, -1, 142 + 2, 142 + 3]:
+    for k in (-2, -1, 144, 145):
         resistor(d, column_x(k), centre, 1.0, 1.0, ("VSS", "VSS"), ("down", "up"))
     for run in chains:
         for k in run:
@@ -685,7 +681,7 @@ def comparator_nmos_row():
     device(std, 3, 0.15, ["tailaux", "footaux"], ["CLK"])
     device(std, 2, 2, ["footaux", "VSS"] * 5, ["bias"] * 9, bar=True)
     tap(d, x, BASE, BASE + 2, "p", "VSS", "down")
-    # bias filter resistor, about 45 kohm, beside the pair it feeds
+    # XRbias, lying along the row
     resistor(d, x + 2.0 + 27.5, BASE + 1.0, 0.35, 50, ("VBN", "bias"), ("up", "up"), horizontal=True)
     return d
 
