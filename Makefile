@@ -10,8 +10,13 @@ COSIM := $(SCENARIOS:%=build/cosim/%.vvp)
 COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/tester.sv
 BENCH ?= adc
 CORNER ?= tt
+CROSSED := crossed/guidetrimsar_crossed.toml
+CROSSED_BENCHES := sampler bias pd comparator comparator_noise ladder
+CROSSED_LONGEST_FIRST := ladder comparator pd sampler bias comparator_noise
+CROSSED_CORNERS = $(shell $(BASE_PYTHON) tools/crossed_table.py --corners $(CROSSED))
+CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner)/rc))
 
-.PHONY: all venv cosim signoff sim test rtl-test tables levels clean
+.PHONY: all venv cosim signoff sim test rtl-test tables levels crossed crossed-runs clean
 
 all: venv cosim
 
@@ -57,6 +62,24 @@ tables: venv
 
 levels: venv
 	$(PYTHON) tools/sweep_levels.py
+
+# block benches at the crossed corners, two runs at a time, then doc/crossed_corners.rst.
+# Never part of signoff or test: it takes about two hours of CPU.
+crossed: venv
+	rm -rf build/crossed
+	@mkdir -p build/crossed
+	git rev-parse --short HEAD | tr -d '\n' > build/crossed/commit
+	@git diff --quiet HEAD || printf -- '-dirty' >> build/crossed/commit
+	$(MAKE) -j 2 -k crossed-runs; times > build/crossed/times
+	$(PYTHON) tools/crossed_table.py $(CROSSED) build/crossed doc/crossed_corners.rst --benches "$(CROSSED_BENCHES)"
+
+crossed-runs: $(CROSSED_RUNS)
+
+# signoff sim exits 1 when a row is missed, so its code is kept for the table rather than stopping make
+build/crossed/%/rc:
+	@mkdir -p $(@D)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSED) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	  --out $(@D)/signoff -j 1 > $(@D)/sim.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
