@@ -102,7 +102,7 @@ def crossed_corners(config, root):
     path = Path(root) / config
     lines = path.read_text().splitlines() if path.exists() else []
     corners = read_toml(path).get("corner", [])
-    reasons = [lines[number - 1] for number, line in enumerate(lines) if line.strip() == "[[corner]]"]
+    reasons = [lines[number - 1] if number else "" for number, line in enumerate(lines) if line.strip() == "[[corner]]"]
     result = []
     for corner, reason in zip(corners, reasons):
         if not reason.startswith("# "):
@@ -146,11 +146,12 @@ def read_markdown_table(path):
 def read_netlists(path):
     try:
         with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
+            reader = csv.DictReader(handle)
+            records = list(reader)
     except FileNotFoundError:
         raise CrossedError(f"{path} is missing") from None
-    if not records or not {"row", "where", "value", "netlist"} <= set(records[0]):
-        raise CrossedError(f"{path} is empty or has no row, where, value and netlist columns")
+    if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
+        raise CrossedError(f"{path} has no row, where, value and netlist columns")
     netlists = {}
     for record in records:
         netlists.setdefault(record["row"], set()).add(record["netlist"])
@@ -276,6 +277,12 @@ def failures(results):
     return found
 
 
+def miss_text(result):
+    if result.outcome == "failed":
+        return f"{result.row.name} {result.status}"
+    return f"{result.row.name} {figure_text(result.worst)} {result.row.unit} ({result.limit})".replace("  ", " ")
+
+
 def pending_key(bench, corner):
     return f"{PENDING_PREFIX}{bench}_{corner}"
 
@@ -338,8 +345,7 @@ def document(config, name, corners, benches, results, run):
                  "the key below until the circuit meets it. No circuit was changed for these runs.", ""]
         text += simple_table(["Pending key", "Rows"],
                            [[pending_key(bench, corner),
-                             ", ".join(f"{result.row.name} {figure_text(result.worst)} {result.row.unit}".strip()
-                                       + f" ({result.limit or result.status})" for result in missed)]
+                             ", ".join(miss_text(result) for result in missed)]
                             for (bench, corner), missed in found.items()])
     return "\n".join(text).rstrip() + "\n"
 
@@ -417,8 +423,10 @@ def main(argv=None):
     unlisted = sorted(keys - pending)
     stale = sorted(pending - keys)
     counts = {outcome: sum(result.outcome == outcome for result in results) for outcome in ("met", "missed", "failed")}
+    binding_misses = sum(result.outcome == "missed" and result.row.binds for result in results)
     print(f"crossed: {len(corners)} corners, {len(benches)} benches, {counts['met']} rows met, "
-          f"{counts['missed']} missed, {counts['failed']} failed to run; wrote {arguments.output}")
+          f"{counts['missed']} missed ({binding_misses} binding), {counts['failed']} failed to run; "
+          f"wrote {arguments.output}")
     for key in unlisted:
         print(f"crossed: {key} misses a row but is not in {arguments.pending}", file=sys.stderr)
     for key in stale:

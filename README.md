@@ -91,6 +91,13 @@ signoff/pending, with its reason and best figure. That list is printed at the en
 
 While designing, one bench runs at one corner with `make sim BENCH=trim CORNER=ss_cold`.
 
+Before the corners are closed, `make crossed` runs each block bench (sampler, bias, pd, comparator,
+comparator_noise and ladder) once at each of ten crossed corners, such as sf and fs at both temperature
+ends or ss at 105 C, two runs at a time. The corners and their reasons are in
+crossed/guidetrimsar_crossed.toml, which is kept out of signoff/ so CI never runs it, and
+tools/crossed_table.py writes the results to doc/crossed_corners.rst. A binding row missed there
+stands in signoff/pending under a key such as `crossed_bias_sf_cold`.
+
 ## Benches
 
 Each bench is a plain ngspice deck in benches/. The whole-converter benches (trimdac, trim,
@@ -125,7 +132,8 @@ CPU time is the wall time of one single-thread ngspice run at its slowest corner
 | rtl/, tb/ | the sequencer and its Icarus testbench (`make rtl-test`) |
 | benches/ | ngspice decks, converter.inc for the whole-converter benches, the co-simulated tester |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
+| crossed/ | the crossed-corner configuration of the block benches, run by `make crossed` alone |
 | tools/ | device tables, measurement and post scripts, generators |
 | tables/ | generated device tables |
 | tests/ | pytest, with test inputs in tests/cases |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the generated crossed-corner table |
