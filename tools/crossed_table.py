@@ -370,6 +370,8 @@ def read_run_record(runs):
 
 
 def read_pending(path):
+    if not Path(path).exists():
+        raise CrossedError(f"{path} is missing")
     keys = set()
     for line in Path(path).read_text().splitlines():
         if line.strip() and not line.startswith("#"):
