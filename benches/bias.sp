@@ -1,5 +1,8 @@
 * bias: start-up after power-down release and after a supply ramp, loaded by a tail copy
 .option klu
+* Trapezoidal integration rang about the settled current by 4% at every 2 ns point at sf_cold,
+* which held it outside the 2% band for 3 us; Gear integration damps that.
+.option method=gear
 
 .param trelease=2u tramp=10u tstop=14u
 

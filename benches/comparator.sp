@@ -1,4 +1,5 @@
 * comparator decision time, supply current and kickback
+.include ../cells/comparator.spice
 
 .param period=62.5n half=31.25n start=5n edge=100p
 .param step=0.78m big=10m

@@ -1,4 +1,5 @@
 * comparator input-referred noise, an estimate from a linear noise analysis
+.include ../cells/comparator.spice
 
 * ngspice refuses a noise analysis under KLU
 .options sparse

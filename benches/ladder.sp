@@ -1,4 +1,5 @@
 * trim DAC ladder: code sweep, 16-code moves, power-down
+.include ../cells/trimdac.spice
 .param tcode=250n t0=250n tedge=200p
 .param tmove={t0+65*tcode} tpd={tmove+6*tcode}
 

@@ -249,3 +249,14 @@ which the KLayout deck does not check, and the tree rows and the comparator's NM
 at their ends. Row wells now reach past every tap's well, the bars reach 0.2 um past the outer
 gates, each landing on met4 has its own pad, and the rows carry unconnected taps every 11 um and
 between the comparator's NMOS devices.
+
+Bias start-up that rang in the bench
+------------------------------------
+
+At the crossed corner sf_cold the bias bench gave a start-up of 1.22 us against the 1 us limit: the
+tail current reached 4.2 uA 41 ns after release and then alternated between 4.28 and 4.11 uA at
+every 2 ns time point until 3.2 us, about its final 4.19 uA. That alternation is trapezoidal
+integration ringing, not the circuit. The bias bench now integrates with Gear, which gives 0.052 us
+at sf_cold and 0.030 us at tt (signoff sim of bias, crossed and locked configurations, schematic),
+against 0.057 us and 0.031 us from trapezoidal integration with reltol 1e-5 and the step held at
+0.1 ns.
