@@ -18,7 +18,7 @@ CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSS
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv cosim layout picture signoff sim test rtl-test tables levels convergence crossed crossed-runs clean
+.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test tables levels convergence crossed crossed-runs clean
 
 all: venv cosim
 
@@ -47,14 +47,19 @@ build/gds/core.gds: layout/core.py $(PYTHON)
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/core.gds doc/core_layout.png
 
-# every configuration in signoff/, whole, then the open items
+# every configuration in signoff/, whole and side by side, then the open items and the benches' CPU
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 signoff: venv cosim layout
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@$(MAKE) --no-print-directory -j 2 $(SIGNOFF_RUNS); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "CPU of the benches (ngspice's transient analysis time):"; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/guidetrimsar || status=1; \
+	exit $$status
+
+# the drawn core is small and takes two cores beside the converter's run
+signoff-%:
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/$*.toml $(if $(filter core,$*),-j 2)
 
 # one bench at one corner while designing
 sim: venv cosim

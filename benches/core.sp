@@ -130,6 +130,7 @@ foreach code 0 63
     echo "flip_mv_code$code = $&flip_mv"
   end
 end
+rusage trantime
 .endc
 
 .end

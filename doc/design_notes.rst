@@ -260,3 +260,120 @@ integration ringing, not the circuit. The bias bench now integrates with Gear, w
 at sf_cold and 0.030 us at tt (signoff sim of bias, crossed and locked configurations, schematic),
 against 0.057 us and 0.031 us from trapezoidal integration with reltol 1e-5 and the step held at
 0.1 ns.
+
+Integration setting of the converter benches
+--------------------------------------------
+
+The latch regenerates from microvolts that the truncation-error control cannot see, and a step
+longer than its time constant rings it about balance (trapezoidal) or damps it (Gear with long
+steps). The comparator bench with a 5 uV input and a 1 ps step gives that time constant as 225 ps at
+tt, 280 ps at ss_cold and 130 ps at ff_hot (late regeneration, 1 mV to 100 mV). The benches now hold
+the step near 80 ps for 12.5 ns after every rising clock edge that fires the comparator, with a sine
+on its own capacitor whose truncation error sets the step, and loosen the truncation tolerance to 7
+everywhere else (benches/setting.inc). The reference (benches/reference.inc) has reltol ten times
+tighter and the step near 12 ps over 12 ns after each firing edge.
+
+The check is the converge deck: a wake-up with its search, three conversions of the centre of code
+78, then the offset at the searched code bisected to 0.05 mV. The table below is from
+``make convergence`` on the circuits of commit 79cf30d (schematic, with the estimated wire loads
+that the drawn core has since lost), six runs side by side on 8 cores. Analysis seconds are
+ngspice's transient analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, setting
+     - Codes, reference
+     - Searched code
+     - Offset, setting (mV)
+     - Offset, reference (mV)
+     - Difference (mV)
+     - Analysis s, setting
+     - Analysis s, reference
+     - Verdict
+   * - tt
+     - 77, 77, 77
+     - 77, 77, 77
+     - 31 and 31
+     - -0.575
+     - -0.575
+     - 0.000
+     - 495
+     - 2488
+     - agrees
+   * - ss_cold
+     - 77, 77, 77
+     - 77, 77, 77
+     - 31 and 31
+     - -0.625
+     - -0.625
+     - 0.000
+     - 496
+     - 2566
+     - agrees
+   * - ff_hot
+     - 77, 77, 77
+     - 77, 77, 77
+     - 31 and 31
+     - -0.625
+     - -0.625
+     - 0.000
+     - 511
+     - 2277
+     - agrees
+
+Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
+ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
+others ran side by side with about ten runs on 8 cores, which slows each a little, so the first and
+last rows, which ran together, give the trim DAC's gain per iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and setting
+     - Codes
+     - Searched code and offset (mV)
+     - Iterations
+     - CPU s
+   * - first trim DAC (534 transistors), the setting
+     - 77, 77, 77
+     - 31, -0.575
+     - 84,460
+     - 766
+   * - trim DAC of 174 transistors, the setting
+     - 77, 77, 77
+     - 31, -0.575
+     - 84,411
+     - 504
+   * - trapezoidal at ngspice's defaults
+     - 80, 80, 80
+     - 36, +3.1, with two decisions that the sequencer registered otherwise
+     - 87,516
+     - 539
+   * - Gear at ngspice's defaults
+     - 77, 77, 77
+     - 31, -0.775, 0.2 mV from the reference
+     - 113,651
+     - 729
+   * - the setting with a 1.25 ns sine (a step near 165 ps)
+     - 77, 77, 77
+     - 31, -0.575; at ff_hot -0.575 against the reference's -0.625
+     - 64,796
+     - 400
+   * - the setting with d_cosim's delay at 2 ns
+     - 77, 77, 77
+     - 31, -0.575
+     - 83,018
+     - 516
+
+The trim DAC's cut took a third off every iteration. The setting costs about the same as
+trapezoidal integration at the defaults, which is wrong by 3 LSB here, and two thirds of Gear,
+which is 0.2 mV off. The coarser hold saved a fifth but missed the reference by one bisection step at
+ff_hot, where the latch's time constant is shortest, so the benches keep the 0.625 ns sine. The
+d_cosim delay changes nothing in CPU; it is there to stop the time reversals. The sequences cut the
+rest: the trim bench simulates 5.2 us instead of 11.1 us, because it measures only the searched
+code's offset and takes the offset before trim from it with the nominal step, and the +0.7 V
+conversion before the measured wake-up runs once a corner in the override bench instead of in all
+24 trim runs. We did not cut the capdac slices' local logic (220 of the converter's transistors),
+because the other levers brought CI within its budget without it.

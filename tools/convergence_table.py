@@ -56,7 +56,7 @@ def table(folder, corners=CORNERS):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Codes, setting", "     - Codes, reference", "     - Searched code",
              "     - Offset, setting (mV)", "     - Offset, reference (mV)", "     - Difference (mV)",
-             "     - CPU s, setting", "     - CPU s, reference", "     - Verdict"]
+             "     - Analysis s, setting", "     - Analysis s, reference", "     - Verdict"]
     for corner, setting, reference, difference, verdict in rows:
         lines += [f"   * - {corner}",
                   f"     - {', '.join(map(str, setting['codes']))}",
