@@ -92,7 +92,7 @@ levels: venv
 
 # block benches at the crossed corners, two runs at a time, then doc/crossed_corners.rst.
 # Never part of signoff or test: it takes about 40 minutes of CPU.
-crossed: venv
+crossed: venv layout
 	rm -rf build/crossed
 	@mkdir -p build/crossed
 	git rev-parse --short HEAD | tr -d '\n' > build/crossed/commit
@@ -106,7 +106,7 @@ crossed-runs: $(CROSSED_RUNS)
 build/crossed/%/rc:
 	@mkdir -p $(@D)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSED) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
-	  --out $(@D)/signoff -j 1 > $(@D)/sim.log 2>&1; echo $$? > $@
+	  --samples 0 --out $(@D)/signoff -j 1 > $(@D)/sim.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build

@@ -144,7 +144,8 @@ def test_the_real_configuration_keeps_its_corners_apart_and_the_reference_fixed(
     for corner in crossed_table.read_toml(ROOT / "crossed/guidetrimsar_crossed.toml")["corner"]:
         assert corner["params"] == {"vrefp": 1.3, "vrefn": 0.5, "vcm": 0.9}
         assert 1.62 <= corner["vdd"] <= 1.98 and -20 <= corner["temp"] <= 105
-        if corner["process"] in ("ss", "ff"):
+        # passives against the transistors, but for the trim string's own worst case
+        if corner["process"] in ("ss", "ff") and corner["name"] != "ss_hot_rhigh":
             assert corner["res"] == {"ss": "low", "ff": "high"}[corner["process"]]
 
 
@@ -152,11 +153,12 @@ def test_the_crossed_benches_and_rows_are_the_projects():
     project = crossed_table.read_toml(ROOT / "signoff/guidetrimsar.toml")
     crossed = crossed_table.read_toml(ROOT / "crossed/guidetrimsar_crossed.toml")
     assert crossed["include"] == project["include"] and crossed["library"] == project["library"]
+    assert crossed["cell"] == project["cell"]
     benches = {bench["name"]: bench for bench in project["bench"]}
     names = [bench["name"] for bench in crossed["bench"]]
     assert names == ["sampler", "bias", "pd", "comparator", "comparator_noise", "ladder"]
     for bench in crossed["bench"]:
-        assert {key: value for key, value in bench.items() if key != "as_printed"} == benches[bench["name"]]
+        assert bench == benches[bench["name"]]
     assert crossed["spec"] == [row for row in project["spec"] if row["figure"].split(".")[0] in names]
 
 
