@@ -75,7 +75,7 @@ rtl-test:
 
 # The converge deck with the benches' integration setting and with the tighter reference, at every
 # corner, outside CI. The reference runs take close to an hour of one core each.
-convergence: venv cosim
+convergence: venv cosim layout
 	@mkdir -p build/convergence
 	@for corner in tt ss_cold ff_hot; do for bench in converge converge_reference; do \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/convergence/convergence.toml $$bench --corner $$corner \

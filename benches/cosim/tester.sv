@@ -29,8 +29,9 @@ module tester (
   localparam int EdgeLevel = 126400;
   localparam int HighLevel = 112000;
 
-  // The comparator has decided well within this time after the clock edge that fired it.
-  localparam realtime DecisionWait = 15.0;
+  // The comparator has decided well within this time after the clock edge that fired it (up to
+  // 11 ns at ss_cold), and the level chosen then reaches the input 11 ns before the next track.
+  localparam realtime DecisionWait = 20.0;
 
   logic finished = 1'b0;
   int level = 0;
