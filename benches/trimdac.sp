@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(auxdiff) v(comp)
-tran 4n 14.2u
+tran 4n 15.9u
 wrdata trimdac_taps.txt v(auxdiff)
 rusage traniter tranpoints rejected trantime
 .endc

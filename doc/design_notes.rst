@@ -222,8 +222,10 @@ new trim DAC (signoff sim of trimdac, ff_hot, schematic), against 1.176 to 1.177
 alone. One cycle leaves about 0.05 step of the differential settling, and the steps are the
 differences of two such readings, which is all of the 1.25 mV limit's margin. Each code now has two
 cycles on the aux gates before it is read, while the sequencer waits after a wake-up with the
-override held, so the comparator never fires during the reading. Six wake-ups of eleven codes read
-all 64.
+override held, so the comparator never fires during the reading. Seven wake-ups of ten codes read
+all 64. The first code after each wake-up gets four cycles, because the string reconnects to the
+reference with it: with two, that code read 40 uV low at ss_cold and the step into it came out at
+1.12 mV and the step out of it at 1.25 mV (signoff sim of trimdac, ss_cold, extracted core).
 
 Co-simulation time running backwards
 ------------------------------------

@@ -164,12 +164,13 @@ module tester (
 
   // Trim codes on the aux gates while the sequencer waits after a wake-up with the override
   // held, so the comparator never fires while a tap is read. Each code is set a cycle before the
-  // reading of the one before it and has two cycles on the aux gates when it is read. The wait
-  // starts at the third falling edge after release and lasts 24 cycles, which holds eleven codes.
+  // reading of the one before it and has two cycles on the aux gates when it is read; the first
+  // has four, because the string reconnects to the reference with it. The wait starts at the
+  // third falling edge after release and lasts 24 cycles, which holds ten codes.
   task automatic read_taps(input int first, input int last);
     override_code = 6'(first);
     release_power_down();
-    repeat (3) @(negedge clk);
+    repeat (5) @(negedge clk);
     for (int code = first; code <= last; code++) begin
       @(negedge clk);
       #1 if (code < last) override_code = 6'(code + 1);
@@ -242,13 +243,13 @@ module tester (
         end
       end
 
-      // every code's tap over six wake-ups, then the flip points at 31, 32, 0 and 63
+      // every code's tap over seven wake-ups, then the flip points at 31, 32, 0 and 63
       "trimdac": begin
         override_en = 1'b1;
         compare_en = 1'b1;
-        for (int first = 0; first < 64; first += 11) begin
-          read_taps(first, first + 10 < 63 ? first + 10 : 63);
-          if (first + 11 < 64) power_down();
+        for (int first = 0; first < 64; first += 10) begin
+          read_taps(first, first + 9 < 63 ? first + 9 : 63);
+          if (first + 10 < 64) power_down();
         end
         override_code = 6'd31;
         bisect("offset", 31, 0, 2048, 9);
