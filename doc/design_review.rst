@@ -147,7 +147,10 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - In one of eight samples the search kept code 30 where compare mode put the flip between 31
        and 32.
      - medium
-     - Traced on the converged benches with the glitch of row 19 removed.
+     - Traced on the converged benches with the glitch of row 19 removed: every search kept the last
+       code on the negative side of the flip that compare mode then measured, with residuals of 0.05
+       to 1.15 mV over the eight samples at the three corners (signoff sim of trim, extracted core).
+       The disagreement came from the simulation.
      - trim bench, eight samples at every corner.
    * - 19
      - In compare mode the tester shifted its level into the deck's register during the track cycle,
@@ -163,7 +166,9 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - At ff_hot, mismatch sample 8, moving from code 31 to 32 moved the flip by a tenth of the aux
        difference.
      - high
-     - Traced on the converged setting and the new trim DAC.
+     - Traced on the converged setting and the new trim DAC: at ff_hot the trimdac bench gives a gain
+       of 1.016 from aux difference to flip point and 1.206 mV from code 31 to 32 (signoff sim of
+       trimdac, ff_hot, extracted core). The tenth of the gain came from the simulation.
      - trimdac bench's gain check at every corner (a run outside 0.9 to 1.1 fails). trim bench at
        ff_hot.
    * - 21

@@ -42,6 +42,15 @@ min = 10
 max = 20
 unit = "uA"
 about = "string current"
+
+# runs its mismatch at the locked corners only, so no crossed run reports it
+[[spec]]
+name = "ladder_current_mismatch"
+figure = "bias.reference_ua"
+min = 10
+samples = 8
+unit = "uA"
+about = "string current on the mismatch samples"
 """
 
 CROSSED = """include = "project.toml"

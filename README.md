@@ -26,7 +26,7 @@ and 16 cycles a conversion.
 | sampler | cells/sampler.spice | isolation and calibration gates, low-Vt input gates onto the bottom-plate bus, top-plate switches to VCM, the two track phases |
 | capdac | cells/capdac.spice | binary cap_mim_m3_1 arrays of 512 units a side with Vcm-based switching and their drivers |
 | comparator | cells/comparator.spice | StrongARM with kickback switches, an aux pair that is a replica of the input pair, clocked tails from VBN, SR latch |
-| trimdac | cells/trimdac.spice | res_high_po coarse and fine strings, two 32:1 trees symmetric about the midpoint, polarity crossbar, decoder, decoupled aux gates joined to the trees during the comparator's reset |
+| trimdac | cells/trimdac.spice | one res_high_po unit throughout: 38 + 4 + 38 units with a 64-unit fine string across the middle four, whose centre is tied to VCM; two binary 32:1 PMOS trees that share five index lines, a polarity crossbar, decoupled aux gates; 174 transistors |
 | bias | cells/bias.spice | constant-gm cell with start-up branch, power-down clamps that also disable the start-up |
 | core, sar_analog | cells/core.spice, cells/sar_analog.spice | comparator with trim DAC, drawn as one layout by layout/core.py; the analog top with a transistor buffer on every logic input |
 | sequencer | rtl/sar_sequencer.sv | synthesisable SystemVerilog, read by Icarus (-g2012) and Yosys |
@@ -47,9 +47,9 @@ The devices sit in rows, listed from the bottom:
 
 | Row | Contents |
 |---|---|
-| decoder | the trim DAC's 11 inverters and 5 multiplexers, and the crossbar's two switch pairs under the tree roots |
-| trees | five rows of tree switches, leaves at the top, each node midway between its two inputs; XMPD under the upper string |
-| string | the 144 unit resistors in one row and one orientation with two dummies at each end; the upper, fine and lower strings in one serpentine, the middle section at the right end |
+| decoder | the trim DAC's 12 inverters and 5 multiplexers, and the crossbar's two switch pairs under the tree roots |
+| trees | five rows of tree switches, leaves at the top, each node midway between its two inputs; the string's power-down PMOS under the upper string and its NMOS under the lower string |
+| string | the 144 unit resistors (2 um by 3 um) in one row and one orientation with two dummies at each end; the upper, fine and lower strings in one serpentine, the middle section at the right end with its centre on VCM |
 | quads | the input pair and the aux pair, each device split into two halves of two fingers, ABBA above and BAAB below, with a dummy at each end |
 | comparator NMOS | mirrors, clocked tails, kickback switches, latch NMOS, hold channels and XRbias |
 | comparator PMOS | latch PMOS, reset switches, output inverters and NOR latch |
@@ -71,18 +71,16 @@ from taps to flip points scales the largest adjacent tap difference into max_ste
 when the gain is outside 0.9 to 1.1, a tap does not rise with the code or a flip point lies outside
 its window. It takes about 3.5 minutes of one core at its slowest corner.
 
-A whole `signoff run signoff/core.toml -j 2` of the committed layout ends in SIGNOFF PASS:
+A whole `signoff run signoff/core.toml -j 2` of commit 714ee2c ended in SIGNOFF PASS:
 
 | Item | Result |
 |---|---|
 | drc | no violation in either deck |
-| lvs | 355 devices and 16 ports match |
-| pex | 2.0 pF of wiring capacitance |
-| area | 36,195 um2 (222 um by 163 um) |
-| core_trim_step, at most 1.25 mV | 1.165 mV at tt, 1.154 mV at ss_cold, 1.165 mV at ff_hot |
+| lvs | 358 devices and 17 ports match |
+| pex | 2.9 pF of wiring capacitance |
+| area | 64,311 um2 |
+| core_trim_step, at most 1.25 mV | 1.145 to 1.159 mV over tt, ss_cold and ff_hot, extracted |
 | faults | tests/faults/core_quad_crossed.patch, which wires half of XMinp to dn, is caught by lvs |
-
-The gain from the aux taps to the flip points is 0.99 at tt and ff_hot and 0.98 at ss_cold.
 
 ## Results
 
@@ -142,9 +140,13 @@ signoff/pending, with its reason and best figure. That list is printed at the en
 
 While designing, one bench runs at one corner with `make sim BENCH=trim CORNER=ss_cold`.
 
-Before the corners are closed, `make crossed` runs each block bench (sampler, bias, pd, comparator,
-comparator_noise and ladder) once at each of ten crossed corners, such as sf and fs at both temperature
-ends or ss at 105 C, two runs at a time. The corners and their reasons are in
+Two more targets run outside CI, because they take long. `make convergence` checks the integration
+setting of the whole-converter benches (benches/setting.inc) against a reference with reltol ten
+times tighter and a step of about 12 ps through every evaluation (benches/reference.inc), on one
+short deck at each corner, and prints the table that doc/design_notes.rst keeps; the reference runs
+take 40 minutes of one core each. `make crossed` runs each block bench (sampler, bias, pd,
+comparator, comparator_noise and ladder) once at each of eleven crossed corners, such as sf and fs at
+both temperature ends or ss at 105 C, two runs at a time. The corners and their reasons are in
 crossed/guidetrimsar_crossed.toml, which is kept out of signoff/ so CI never runs it, and
 tools/crossed_table.py writes the results to doc/crossed_corners.rst. A binding row missed there
 stands in signoff/pending under a key such as `crossed_bias_sf_cold`.
