@@ -269,14 +269,15 @@ Integration setting of the converter benches
 The latch regenerates from microvolts that the truncation-error control cannot see, and a step
 longer than its time constant rings it about balance (trapezoidal) or damps it (Gear with long
 steps). The comparator bench with a 5 uV input and a 1 ps step gives that time constant as 225 ps at
-tt, 280 ps at ss_cold and 130 ps at ff_hot (late regeneration, 1 mV to 100 mV). The benches now hold
-the step near 80 ps for 12.5 ns after every rising clock edge that fires the comparator, with a sine
-on its own capacitor whose truncation error sets the step, and loosen the truncation tolerance to 7
+tt, 280 ps at ss_cold and 130 ps at ff_hot (late regeneration, 1 mV to 100 mV). The benches hold the
+step down for a window after every rising clock edge that fires the comparator, with a sine on its
+own capacitor whose truncation error sets the step, and loosen the truncation tolerance to 7
 everywhere else (benches/setting.inc). The reference (benches/reference.inc) has reltol ten times
-tighter and the step near 12 ps over 12 ns after each firing edge.
+tighter and the step near 12 ps through the same kind of window.
 
 The check is the converge deck: a wake-up with its search, three conversions of the centre of code
-78, then the offset at the searched code bisected to 0.05 mV. The table below is from
+78, then the offset at the searched code bisected to 0.05 mV. The first check used a 0.625 ns sine
+(a step near 80 ps) over 12.5 ns, against the reference over 12 ns. The table below is from
 ``make convergence`` on the circuits of commit 79cf30d (schematic, with the estimated wire loads
 that the drawn core has since lost), six runs side by side on 8 cores. Analysis seconds are
 ngspice's transient analysis time.
@@ -325,6 +326,44 @@ ngspice's transient analysis time.
      - 2277
      - agrees
 
+
+The extracted core decides later: in a traced trim run at ss_cold it took 8.4 to 10.7 ns from its
+clock edge to a 0.8 V latch difference, close to the end of a 12.5 ns window, and one of eight trim
+runs there ended with the tester and the sequencer reading different decisions. The windows are now
+16.25 ns for the benches and 16.5 ns for the reference, and the tester reads the decision 20 ns after
+the edge. With those windows on the extracted core, a 1.25 ns sine (a step near 165 ps) gave the
+same codes, searched codes and offsets as the 0.625 ns sine at every corner, with a quarter fewer
+iterations (signoff sim of converge on benches/convergence/convergence.toml, extracted core), so the
+benches use it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Searched code and offset (mV), 0.625 ns sine over 15.625 ns
+     - Searched code and offset (mV), 1.25 ns sine over 16.25 ns
+     - Iterations, 0.625 ns and 1.25 ns
+   * - tt
+     - 77, 77, 77 with both
+     - 30, -0.575
+     - 30, -0.575
+     - 93,363 and 69,610
+   * - ss_cold
+     - 77, 77, 77 with both
+     - 30, -0.975
+     - 30, -0.975
+     - 93,081 and 69,213
+   * - ff_hot
+     - 77, 77, 77 with both
+     - 29, -0.475
+     - 29, -0.475
+     - 92,562 and 70,005
+
+The reference runs on the extracted core with a 15.5 ns window were started with these and stopped
+before they finished, to leave the machine to CI; the reference's window is now 16.5 ns, so that it
+covers the benches' own, and that check is open in signoff/pending.
+
 Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
 ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
 others ran side by side with about ten runs on 8 cores, which slows each a little, so the first and
@@ -358,7 +397,7 @@ last rows, which ran together, give the trim DAC's gain per iteration.
      - 31, -0.775, 0.2 mV from the reference
      - 113,651
      - 729
-   * - the setting with a 1.25 ns sine (a step near 165 ps)
+   * - the setting with a 1.25 ns sine (a step near 165 ps) over 12.5 ns
      - 77, 77, 77
      - 31, -0.575; at ff_hot -0.575 against the reference's -0.625
      - 64,796
@@ -369,11 +408,12 @@ last rows, which ran together, give the trim DAC's gain per iteration.
      - 83,018
      - 516
 
-The trim DAC's cut took a third off every iteration. The setting costs about the same as
-trapezoidal integration at the defaults, which is wrong by 3 LSB here, and two thirds of Gear,
-which is 0.2 mV off. The coarser hold saved a fifth but missed the reference by one bisection step at
-ff_hot, where the latch's time constant is shortest, so the benches keep the 0.625 ns sine. The
-d_cosim delay changes nothing in CPU; it is there to stop the time reversals. The sequences cut the
+These ran on the schematic with the first windows (12.5 ns). The trim DAC's cut took a third off
+every iteration. The 0.625 ns setting costs about the same as trapezoidal integration at the
+defaults, which is wrong by 3 LSB here, and two thirds of Gear, which is 0.2 mV off. The coarser
+hold saved a fifth, but with the 12.5 ns window it missed the reference by one bisection step at
+ff_hot; with the longer window on the extracted core it matched the finer hold at every corner, as
+above. The d_cosim delay changes nothing in CPU; it is there to stop the time reversals. The sequences cut the
 rest: the trim bench simulates 5.2 us instead of 11.1 us, because it measures only the searched
 code's offset and takes the offset before trim from it with the nominal step, and the +0.7 V
 conversion before the measured wake-up runs once a corner in the override bench instead of in all
