@@ -154,6 +154,10 @@ tighter tolerance was made, because the default already costs 2 to 3 minutes of 
 simulated microsecond. The residual offset, the override shift and the first-code rows stay open
 until the benches are both accurate and fast enough.
 
+The cause was the integration of the latch, not reltol: with the setting described under the
+integration setting below, the first three codes of one level agree and the overrides move the
+offset by 0.98 and 1.02 steps at every corner (CI run of commit 76f68a5).
+
 Trim DAC taps read in power-down
 --------------------------------
 
@@ -419,3 +423,12 @@ code's offset and takes the offset before trim from it with the nominal step, an
 conversion before the measured wake-up runs once a corner in the override bench instead of in all
 24 trim runs. We did not cut the capdac slices' local logic (220 of the converter's transistors),
 because the other levers brought CI within its budget without it.
+
+CI time and the order of the runs
+---------------------------------
+
+The CI run of commit 76f68a5 took 44 min 41 s on 8 cores, against 104 minutes before, with
+18,526 s of ngspice transient analysis time over the 58 bench runs, which would fill 8 cores for
+39 minutes. The rest is the tail: signoff started the three adc runs (about 1,100 s each) and the
+cycle run (873 s) after the 24 trim runs, so for the last ten minutes four cores were idle. We have
+not yet looked for a way to have the longest runs start first.

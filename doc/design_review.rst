@@ -127,7 +127,8 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - CI took 104 of its 120 minutes on 8 cores, and the converged setting costs more.
      - high
      - A trim DAC of 174 transistors, sequences that hold only what their rows need, and a short step
-       only while the comparator fires.
+       only while the comparator fires. The CI run of commit 76f68a5 took 44 min 41 s on 8 cores,
+       with 18,526 s of bench CPU.
      - The wall time that .ci/run prints, and the README's bench table.
    * - 16
      - The trim DAC was 534 of the converter's 1,128 transistors, most of them decoders and select

@@ -71,7 +71,7 @@ from taps to flip points scales the largest adjacent tap difference into max_ste
 when the gain is outside 0.9 to 1.1, a tap does not rise with the code or a flip point lies outside
 its window. It takes about 3.5 minutes of one core at its slowest corner.
 
-A whole `signoff run signoff/core.toml -j 2` of commit 714ee2c ended in SIGNOFF PASS:
+The CI run of commit 76f68a5 ran `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
 
 | Item | Result |
 |---|---|
@@ -84,39 +84,47 @@ A whole `signoff run signoff/core.toml -j 2` of commit 714ee2c ended in SIGNOFF 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from the
-whole `signoff run` of configuration guidetrimsar at commit 9c1468c (the CI run), at the named corner.
-The worst of the three corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given. A
-run keeps every figure in build/signoff/guidetrimsar/report.json.
+Every figure below is from the whole `signoff run` of configuration guidetrimsar in the CI run of
+commit 76f68a5 on a clean clone (44 min 41 s on 8 cores), at the named corner. The core (comparator
+and trim DAC) is the extracted layout (capacitance only) in every bench that holds sar_analog; the
+comparator and trim DAC benches alone and the other blocks are schematics. The worst of the three
+corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given, and the trim rows cover the
+eight locked mismatch samples at each corner. A run keeps every figure in
+build/signoff/guidetrimsar/report.json.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | sample_settling | at most 0.5 LSB | 0.019 LSB | ss_cold | sampler |
-| top_plate_common_mode | at most 2 mV | 0.13 mV | ff_hot | sampler |
-| bias_startup | at most 1 us | 0.10 us | ss_cold | bias |
+| top_plate_common_mode | at most 2 mV | 0.127 mV | ff_hot | sampler |
+| bias_startup | at most 1 us | 0.067 us | ss_cold | bias |
 | bias_loop_gain | at most 0.9 | 0.66 | ff_hot | bias |
-| power_down | at most 5 uA | 0.038 uA | ff_hot | pd |
-| comparator_decision | at most 10 ns | 6.85 ns | ss_cold | comparator |
-| comparator_noise (estimate from .noise) | reported | 323 uV rms | ff_hot | comparator_noise |
-| ladder_settling | at most 0.2 step | 0.051 step | ss_cold | ladder |
-| ladder_current | 10 to 20 uA | 14.7 to 18.1 uA | all | ladder |
-| ladder_common_mode | at most 1 mV | 0.19 mV | ff_hot | ladder |
-| trim step and reach of the trim DAC alone | 1.25 mV, 35 mV | 1.166 mV, 36.7 mV | ss_cold | ladder |
+| power_down | at most 5 uA | 0.035 uA | ff_hot | pd |
+| comparator_decision (schematic) | at most 10 ns | 6.82 ns | ss_cold | comparator |
+| comparator_noise (estimate from .noise) | reported | 325 uV rms | ff_hot | comparator_noise |
+| ladder_settling | at most 0.2 step | 0.050 step | tt | ladder |
+| ladder_current | 10 to 20 uA | 13.1 to 16.3 uA | all | ladder |
+| ladder_common_mode | at most 1 mV | 0.31 mV, 0.49 mV over eight samples at tt | ff_hot | ladder |
+| trim step and reach of the trim DAC alone, eight samples at tt | 1.25 mV, 35 mV | 1.211 mV, 36.8 mV | tt | ladder |
+| trim_step | at most 1.25 mV | 1.215 mV | ss_cold | trimdac |
+| trim_range | at least 35 mV | 37.2 mV | ss_cold | trimdac |
 | wake_up | at most 6 us | 4.78 us | every corner | adc |
-| active_current | at most 150 uA | 65.3 uA | tt | adc |
-| first_code | at most 1 LSB | 2 LSB, missed | tt | adc |
-| dc_sweep | at most 2 LSB | 5.05 LSB, missed (1.30 at ss_cold) | ff_hot | adc |
-| full_scale_ends | at most 2 LSB | 6.72 LSB, missed | ff_hot | adc |
-| residual_offset | at most 2 mV | 6.08 mV, missed (23 of 24 runs; one unbracketed) | tt sample 7 | trim |
-| override | 0.5 to 2 steps | -3.8 steps, missed | ff_hot | override |
-| duty_cycle | at most 1 LSB | 4 LSB, missed | tt | cycle |
+| active_current | at most 150 uA | 59.6 uA (52.7 at ss_cold, 70.8 at ff_hot) | tt | adc |
+| first_code | at most 1 LSB | 0 LSB | every corner | adc |
+| dc_sweep | at most 2 LSB | 0.49 LSB | tt and ff_hot | adc |
+| full_scale_ends | at most 2 LSB | 0.58 LSB | ff_hot | adc |
+| residual_offset | at most 2 mV | 1.15 mV (0.05 to 1.15 over 24 runs) | ff_hot sample 5 | trim |
+| offset before trim | reported | -5.46 to +5.26 mV | all | trim |
+| residual_offset_1mv (stretch) | at most 1 mV | 1.15 mV, missed in 3 of 24 runs | ff_hot sample 5 | trim |
+| override | 0.5 to 2 steps | 0.98 and 1.02 steps | every corner | override |
+| residual_after_full_scale | at most 2 mV | 0.95 mV | ss_cold | override |
+| duty_cycle | at most 1 LSB | 0 LSB | tt | cycle |
+| core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.16 mV | tt | core |
 
-The converter converts and calibrates on transistors at every corner, but its benches disagree with
-themselves by a millivolt or more (see doc/design_notes.rst), so the residual offset, override,
-first-code, sweep, full-scale and whole-path trim rows stand open in signoff/pending with their
-figures. A run of the whole-converter benches takes 2 to 3 minutes of one core per simulated
-microsecond at ngspice's default truncation tolerance, which the comparator's latch needs, and the
-whole CI run took 104 minutes on 8 cores against a budget of about 20.
+Every transistor row of the specification is met at every corner, and the configuration ends in
+SIGNOFF OPEN because the model, the logic bench, the flow and their rows are not built yet; they
+stand in signoff/pending with the other open items. signoff/core.toml ends in SIGNOFF PASS. The
+whole-converter benches use an integration setting that a tighter reference confirmed on the
+schematic (doc/design_notes.rst); the same check on the extracted core is open.
 
 ## Running it
 
@@ -160,22 +168,28 @@ turns them into figures. A bench fails its run rather than print a figure when t
 its job: a sweep whose slope is outside 0.9 to 1.1 of nominal or whose codes do not rise, a search
 that never finished, a missing data-ready, an offset outside the bisection's span.
 
-CPU time is the wall time of one single-thread ngspice run at its slowest corner in the CI run above
-(8 cores, eight runs at a time), which is close to its CPU time.
+CPU seconds are ngspice's transient analysis time of each run in the CI run above, one run a core on
+8 cores: the slowest run of each bench, and all its runs. The whole-converter runs use the integration
+setting of benches/setting.inc.
 
-| Bench | Circuit | Figures | CPU |
-|---|---|---|---|
-| sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 26 s |
-| bias | bias, power-down release and a 10 us supply ramp | startup_us, loop_gain, startup_branch_na | 4 s |
-| pd | sar_analog in power-down with the bias inside | current_ua | 53 s |
-| comparator | comparator with the array's capacitance and a 40 kohm aux source | decision_ns, current_ua | 185 s |
-| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 4 s |
-| ladder | trim DAC alone, every code, 16-code moves, power-down | settle_steps, reference_ua, cm_error_mv | 571 s |
-| trimdac | sar_analog and the sequencer, every code's tap and the flip points at 0, 31, 32, 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 1878 s |
-| trim | as trimdac, offsets at 31 and 32, +0.7 V converted, power-down, then the measured wake-up and its search | residual_mv, offset_before_mv | 1376 s a sample |
-| override | as trim, then wake-ups with the override at the searched code plus and minus one | shift_steps | 999 s |
-| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 1661 s |
-| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1348 s |
+| Bench | Circuit | Figures | Runs | CPU s, slowest run | CPU s, all runs |
+|---|---|---|---|---|---|
+| sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 3 | 25 (ff_hot) | 67 |
+| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 3 | 8 |
+| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 41 | 41 |
+| comparator | comparator schematic with the array's capacitance and a 40 kohm aux source | decision_ns, current_ua | 3 | 158 (ss_cold) | 462 |
+| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 7 |
+| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 66 | 612 |
+| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 884 (ff_hot) | 2645 |
+| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 438 (tt sample 5) | 8614 |
+| override | +0.7 V converted and power-down, the measured wake-up and its search, then overrides one step either side | shift_steps, residual_mv | 3 | 650 (ff_hot) | 1891 |
+| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 1108 (ff_hot) | 3308 |
+| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 873 | 873 |
+| all | | | 58 | | 18526 |
+
+The drawn core's configuration (DRC, LVS, extraction, the core bench at three corners and its fault)
+ran beside it on two cores. `make signoff` prints this table from the run's logs with
+tools/bench_cpu.py.
 
 ## Files
 
