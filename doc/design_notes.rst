@@ -209,7 +209,7 @@ chosen one onto the input in one step. The tester reads the comparator 15 ns aft
 that fired it, loads the next level then, and checks at the next data-ready that the sequencer
 registered the same decision. A first version shifted every 0.25 ns and its words arrived shifted
 by a group, and with 1 ns between edges the words were still wrong once the decks took 4 ns steps
-(the first conversion of code 78's level read 546). XSPICE events on nets that reach no analog part
+(the first conversion of code 78's level read 546 in a converge run at tt). XSPICE events on nets that reach no analog part
 are not kept in order when several fall into one analog step, so every line of the level interface
 now also drives a bridge, which puts a time point on each of its edges, and the edges are a
 nanosecond apart. tests/test_level_register.py runs the register with the sequencer and tester in

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import level_netlist
 import trimdac_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,6 +87,10 @@ def test_trimdac_taps_differ_by_2k_minus_63_about_the_middle():
         positive, negative = tap_on("AUXP", code, switches), tap_on("AUXN", code, switches)
         assert positive - negative == 2 * code - 63
         assert positive + negative == 65
+
+
+def test_level_registers_are_the_generators():
+    assert (ROOT / "benches/level.inc").read_text() == level_netlist.netlist()
 
 
 def test_tables_say_they_are_generated():
