@@ -30,7 +30,8 @@ module tester (
   localparam int HighLevel = 112000;
 
   // The comparator has decided well within this time after the clock edge that fired it (up to
-  // 11 ns at ss_cold), and the level chosen then reaches the input 11 ns before the next track.
+  // 11 ns at ss_cold), and the level chosen then reaches the input about 9 ns before the next
+  // track cycle begins.
   localparam realtime DecisionWait = 20.0;
 
   logic finished = 1'b0;
@@ -156,10 +157,6 @@ module tester (
     last_flip = middle;
     note(tag, code, middle);
     if (low == middle_guess - span || high == middle_guess + span) note("unbracketed", code, low);
-  endtask
-
-  task automatic settle(input int decisions);
-    repeat (decisions) @(posedge drdy);
   endtask
 
   // Trim codes on the aux gates while the sequencer waits after a wake-up with the override
