@@ -133,18 +133,19 @@ Two commands do everything on a machine that has the EDA tools below:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the Python environment, the co-simulated sequencer and the core's GDS from source, runs `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make signoff` | builds the Python environment, the co-simulated sequencer and the core's GDS from source, runs `signoff run` whole on each configuration in signoff/ (the two side by side), then prints signoff/pending and the benches' CPU table |
 | `make test` | runs the project's own tests (measurement code, generated files, sequencer in Icarus and Yosys) |
 
 `.ci/run` installs the Debian packages it needs (make, python3, python3-venv), checks for the tools,
-and runs both. The tools come with the machine: ngspice with XSPICE and d_cosim, Icarus Verilog,
+runs both and prints its own wall time. The tools come with the machine: ngspice with XSPICE and d_cosim, Icarus Verilog,
 Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`. PyPI gives numpy, pytest and
 gdstk. `make layout` alone writes build/gds/core.gds, and `make picture` renders it to doc/core_layout.png
 with a Python that has KLayout's module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`).
 
 `signoff` is the project's sign-off tool, and the project needs it: every row of the specification
-is judged by it from the benches in signoff/guidetrimsar.toml. Only a last line of SIGNOFF PASS is
-signed off. Today a whole run ends in SIGNOFF OPEN, which means that everything that failed is on
+is judged by it from the benches in signoff/guidetrimsar.toml, and the drawn core from
+signoff/core.toml. Only a last line of SIGNOFF PASS is signed off. Today the core's run ends in
+SIGNOFF PASS and the converter's in SIGNOFF OPEN, which means that everything that failed is on
 signoff/pending, with its reason and best figure. That list is printed at the end of every CI run.
 
 While designing, one bench runs at one corner with `make sim BENCH=trim CORNER=ss_cold`.
