@@ -1,4 +1,5 @@
-* sampler: settling after 250 ns of track, for a full-scale step and a step to 0 V differential
+* sampler: settling after 250 ns of track for a full-scale step and a step to 0 V differential,
+* and the calibration half step
 .option klu
 
 .param rsource=100 rref=10
@@ -23,12 +24,16 @@ rinn inn_s vinn {rsource}
 * track: step samples after 250 ns, reference samples after 1.5 us
 vtrack track_s 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0 2.2u 0 2.2002u {vdd} 2.45u {vdd} 2.4502u 0
 + 2.6u 0 2.6002u {vdd} 4.1u {vdd} 4.1002u 0 4.3u 0 4.3002u {vdd} 4.55u {vdd} 4.5502u 0
-+ 4.7u 0 4.7002u {vdd} 6.2u {vdd} 6.2002u 0)
++ 4.7u 0 4.7002u {vdd} 6.2u {vdd} 6.2002u 0 6.5u 0 6.5002u {vdd} 6.8u {vdd} 6.8002u 0)
 rtrack track_s track 100
 
+* calibration from 6.4 us: the input gates take VCM, and the sample at 6.8 us gets the half step
+vcal cal_s 0 pwl(0 0 6.4u 0 6.4002u {vdd})
+rcal cal_s cal 100
+
 vsup vdd 0 {vdd}
-xs vdd 0 vinp vinn vcm 0 0 track busp busn topp topn trkl sampler
-xd vdd 0 vrefp vrefn vcm 0 trkl busp busn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 capdac
+xs vdd 0 vinp vinn vcm 0 cal track busp busn topp topn trkl sampler
+xd vdd 0 vrefp vrefn vcm 0 cal trkl busp busn topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 capdac
 * comparator input gates, estimated
 cload_p topp 0 30f
 cload_n topn 0 30f
@@ -37,7 +42,7 @@ bcm topcm 0 v=(v(topp)+v(topn))/2-v(vcm)
 
 .control
 set num_threads=1
-tran 5n 6.4u
+tran 5n 6.9u
 meas tran step_full find v(topdiff) at=2.55u
 meas tran ref_full find v(topdiff) at=4.2u
 meas tran step_zero find v(topdiff) at=4.65u
@@ -53,6 +58,10 @@ echo "settle_error_lsb = $&error_zero"
 * common-mode shift of the top plates by the switch's charge, against the aux gates at VCM
 let top_cm_mv = abs(shift) * 1e3
 echo "top_cm_mv = $&top_cm_mv"
+* half step, input-referred: the calibration sample against the conversion sample of 0 V
+meas tran calibrated find v(topdiff) at=6.9u
+let half_step_mv = 1e3 * (calibrated - ref_zero) / gain
+echo "half_step_mv = $&half_step_mv"
 rusage trantime
 .endc
 .end

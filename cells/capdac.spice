@@ -1,5 +1,5 @@
 * capdac: binary cap_mim_m3_1 arrays with bottom-plate switches and their decoding
-.subckt capdac VDD VSS VREFP VREFN VCM PD TRKL BUSP BUSN TOPP TOPN
+.subckt capdac VDD VSS VREFP VREFN VCM PD CAL TRKL BUSP BUSN TOPP TOPN
 + UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 
 * Logic PMOS are 0.25 um long: at ff_hot a 0.15 um pfet_01v8 leaks about 100 nA/um in power-down.
@@ -39,6 +39,24 @@ X2 VDD VSS VREFP VREFN VCM BUSP BUSN TOPP TOPN UP2 DN2 HOLD TRKON BUSON BUSONB c
 X1 VDD VSS VREFP VREFN VCM BUSP BUSN TOPP TOPN UP1 DN1 HOLD TRKON BUSON BUSONB capdac_slice units=2 scale=0.0078125
 X0 VDD VSS VREFP VREFN VCM BUSP BUSN TOPP TOPN UP0 DN0 HOLD TRKON BUSON BUSONB capdac_slice units=1 scale=0.00390625
 Xdummy VDD VSS VREFP VREFN VCM BUSP BUSN TOPP TOPN VSS VSS HOLD TRKON BUSON BUSONB capdac_slice units=1 scale=0.00390625
+
+* Calibration half step: while CAL and HOLD, the small capacitors move P up and N down by 3/8 LSB,
+* half a trim step, so each search trial is compared half a step away from its code. HOLD follows
+* the top-plate switch, so the step always lands on floating top plates.
+XMcn1 HALFB CAL CLX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND of CAL and HOLD
+XMcn2 CLX HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND
+XMcp1 HALFB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMcp2 HALFB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMcin HALF HALFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+XMcip HALF HALFB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+XChp TOPP HP sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 $ 0.37 to 0.41 of a unit over the capacitor corners, with the kit's edge bias
+XChn TOPN HN sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 $ as the P side
+XMhpr HP HALFB VREFP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 fF settles in well under a ns
+XMhpc HP HALFB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low-Vt to pass VCM at ss_cold
+XMhnr HN HALF VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 fF settles in well under a ns
+XMhnc HN HALFB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low-Vt to pass VCM at ss_cold
+Cwire_hp HP VSS 1f $ wire estimate
+Cwire_hn HN VSS 1f $ wire estimate
 
 * wire estimates
 Cwire_topp TOPP VSS 60f $ wire estimate, top plate across the array to the comparator

@@ -6,6 +6,7 @@ module sar_sequencer_tb;
   localparam real Period = 62.5;
   localparam real Lsb = 0.8 / 512.0;
   localparam real Step = 1.173e-3;
+  localparam real HalfStep = Step / 2.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -42,13 +43,18 @@ module sar_sequencer_tb;
     return sum;
   endfunction
 
+  // In calibration the capdac adds half a step to the held sample whenever TRACK is low.
   always @(negedge track) sampled = cal ? 0.0 : input_volts;
+
+  function automatic real calibration_step();
+    return cal && !track ? HalfStep : 0.0;
+  endfunction
 
   logic decision;
 
   always @(posedge clk)
     if (comp_en) begin
-      decision = array_volts() - sampled > offset_at(trim);
+      decision = array_volts() - sampled + calibration_step() > offset_at(trim);
       if (cal && flipped < flips_per_step) begin
         decision = !decision;
         flipped++;
@@ -68,7 +74,7 @@ module sar_sequencer_tb;
 
   function automatic int expected_search();
     int best = 0;
-    for (int k = 0; k < 64; k++) if (offset_at(6'(k)) < 0.0) best = k;
+    for (int k = 0; k < 64; k++) if (offset_at(6'(k)) < HalfStep) best = k;
     return best;
   endfunction
 
@@ -108,6 +114,13 @@ module sar_sequencer_tb;
     #1 expected = ideal_code(volts + offset_at(trim));
     check(dout == 10'(expected), $sformatf("code %0d for %f V, expected %0d", dout, volts, expected));
   endtask
+
+  // CAL with TRACK low sets the half step, so it must only occur in the search's decisions
+  always @(negedge clk) begin
+    #1;
+    if (rst_n && cal && !track)
+      check(comp_en && !cal_done && !pd_a, "CAL with TRACK low outside the search's decisions");
+  end
 
   int taken;
   real levels[$] = '{0.0, 0.35e-3, -0.7, 0.7, -0.79, 0.79, 0.8, -0.81, 0.1234, -0.3333};
