@@ -1,8 +1,8 @@
-* comparator decision time, supply current and kickback, on the drawn core's extracted netlist
+* comparator decision time and supply current, on the drawn core's extracted netlist
 
 .param period=62.5n half=31.25n start=5n edge=100p
 .param step=0.78m big=10m
-.param t1={start+period} t2={start+2*period} t3={start+3*period} t4={start+4*period} t5={start+5*period}
+.param t1={start+period} t2={start+2*period} t3={start+3*period}
 
 * supply, references at their pins, bias
 Vsupply vdd_source 0 {vdd}
@@ -30,28 +30,24 @@ Rtrim2 0 trim2 100
 Rtrim1 0 trim1 100
 Rtrim0 0 trim0 100
 
-* clock, six evaluations
+* clock, four evaluations
 Vclock clock_source 0 pwl(0 0
 + {start} 0 {start+edge} {vdd} {start+half} {vdd} {start+half+edge} 0
 + {t1} 0 {t1+edge} {vdd} {t1+half} {vdd} {t1+half+edge} 0
 + {t2} 0 {t2+edge} {vdd} {t2+half} {vdd} {t2+half+edge} 0
-+ {t3} 0 {t3+edge} {vdd} {t3+half} {vdd} {t3+half+edge} 0
-+ {t4} 0 {t4+edge} {vdd} {t4+half} {vdd} {t4+half+edge} 0
-+ {t5} 0 {t5+edge} {vdd} {t5+half} {vdd} {t5+half+edge} 0)
++ {t3} 0 {t3+edge} {vdd} {t3+half} {vdd} {t3+half+edge} 0)
 Rclock clock_source clk 100
 
-* Input 0.5 LSB either side of the flip, which sits at code 32's aux difference of one fine unit.
-* Vcentre takes the tap difference read at the operating point, and the sign alternates from the
-* second evaluation.
+* Input 0.5 LSB either side of the flip point, which the control section bisects first with the
+* pattern off. The pattern starts 10 mV below the flip and alternates from the second evaluation.
 Vcentre centre 0 0
+Von pattern_on 0 0
 Vpattern pattern 0 pwl(0 {-big}
 + {t1-15n} {-big} {t1-14n} {step}
 + {t2-15n} {step} {t2-14n} {-step}
-+ {t3-15n} {-step} {t3-14n} {step}
-+ {t4-15n} {step} {t4-14n} {-step}
-+ {t5-15n} {-step} {t5-14n} {step})
-Binp inp_source 0 V = v(cm_source) + (v(centre) + v(pattern)) / 2
-Binn inn_source 0 V = v(cm_source) - (v(centre) + v(pattern)) / 2
++ {t3-15n} {-step} {t3-14n} {step})
+Binp inp_source 0 V = v(cm_source) + (v(centre) + v(pattern_on) * v(pattern)) / 2
+Binn inn_source 0 V = v(cm_source) - (v(centre) + v(pattern_on) * v(pattern)) / 2
 Rinp inp_source inp_bottom 100
 Rinn inn_source inn_bottom 100
 Carrayp inp_bottom inp 4.3p
@@ -69,44 +65,82 @@ Cload comp 0 20f
 .control
 set num_threads=1
 
-* aux difference with the clock low
+* flip point: the second decision in a bisection over 4 mV either side of code 32's tap difference,
+* 0.03 mV wide after eight runs
 op
-let centre = v(xdut.auxp) - v(xdut.auxn)
-let centre_mv = 1e3 * centre
-echo "centre_mv = $&centre_mv"
-alter vcentre dc = $&centre
+let taps = v(xdut.auxp) - v(xdut.auxn)
+let lower = taps - 4e-3
+let upper = taps + 4e-3
+let half_supply = v(vdd_source) / 2
+set half_supply = "$&half_supply"
+set low = "$&lower"
+set high = "$&upper"
+set bracketed = 1
+set trial = "$low"
+set first = -1
+set checked = 0
+repeat 10
+  alter vcentre dc = $trial
+  tran 50p 84n
+  meas tran level find v(comp) at=83n
+  let decided = level gt $half_supply
+  set decided = "$&decided"
+  if $first < 0
+    set first = "$decided"
+    set trial = "$high"
+  else
+    if $checked = 0
+      set checked = 1
+      if $decided = $first
+        set bracketed = 0
+        echo "Error: the flip point lies more than 4 mV from code 32's tap difference"
+        break
+      end
+    else
+      if $decided = $first
+        set low = "$trial"
+      else
+        set high = "$trial"
+      end
+    end
+  end
+  if $checked = 1
+    let middle = ($low + $high) / 2
+    set trial = "$&middle"
+  end
+end
+let flip = ($low + $high) / 2
+let flip_mv = 1e3 * flip
+echo "flip_mv = $&flip_mv"
+set flip = "$&flip"
 
-tran 10p 390n
-
-* each decision must land in its own evaluation with the right sign
+* decisions for 0.5 LSB either side of the flip
+alter vcentre dc = $flip
+alter von dc = 1
+tran 10p 270n
 let middle = v(vdd_source)[0] / 2
+meas tran clock1 when v(clk)=$&middle rise=2
+meas tran clock2 when v(clk)=$&middle rise=3
 meas tran clock3 when v(clk)=$&middle rise=4
-meas tran clock4 when v(clk)=$&middle rise=5
-meas tran clock5 when v(clk)=$&middle rise=6
+let window1 = clock1 + 20e-9
+let window2 = clock2 + 20e-9
 let window3 = clock3 + 20e-9
-let window4 = clock4 + 20e-9
-let window5 = clock5 + 20e-9
+meas tran comp1 when v(comp)=$&middle rise=1 from=$&clock1 to=$&window1
+meas tran comp2 when v(comp)=$&middle fall=1 from=$&clock2 to=$&window2
 meas tran comp3 when v(comp)=$&middle rise=1 from=$&clock3 to=$&window3
-meas tran comp4 when v(comp)=$&middle fall=1 from=$&clock4 to=$&window4
-meas tran comp5 when v(comp)=$&middle rise=1 from=$&clock5 to=$&window5
+let decision1 = comp1 - clock1
+let decision2 = comp2 - clock2
 let decision3 = comp3 - clock3
-let decision4 = comp4 - clock4
-let decision5 = comp5 - clock5
-let decision_ns = 1e9 * max(decision3, max(decision4, decision5))
+let decision_ns = 1e9 * max(decision1, max(decision2, decision3))
 
 * supply current over two full evaluations, scaled by 11/16 for the sequencer's gating
-meas tran current_total avg i(vmeter) from=$&clock3 to=$&clock5
+meas tran current_total avg i(vmeter) from=$&clock1 to=$&clock3
 let current_ua = 1e6 * current_total * 11 / 16
 
-* aux disturbance 62 ns after the last decision, against the tap difference
-let kick_time = comp5 + 62e-9
-meas tran kick_p find v(xdut.auxp) at=$&kick_time
-meas tran kick_n find v(xdut.auxn) at=$&kick_time
-let kickback_uv = 1e6 * abs(kick_p - kick_n - centre)
-
-echo "decision_ns = $&decision_ns"
-echo "current_ua = $&current_ua"
-echo "kickback_uv = $&kickback_uv"
+if $bracketed = 1
+  echo "decision_ns = $&decision_ns"
+  echo "current_ua = $&current_ua"
+end
 rusage trantime
 .endc
 

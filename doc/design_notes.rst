@@ -432,3 +432,58 @@ The CI run of commit 76f68a5 took 44 min 41 s on 8 cores, against 104 minutes be
 39 minutes. The rest is the tail: signoff started the three adc runs (about 1,100 s each) and the
 cycle run (873 s) after the 24 trim runs, so for the last ten minutes four cores were idle. We have
 not yet looked for a way to have the longest runs start first.
+
+Half-step trial in the offset search
+------------------------------------
+
+The six-step search keeps the last trial code on one side of the flip, so the residual lay anywhere
+between zero and one step. In the CI run of commit 76f68a5 it reached 1.15 mV, and 3 of the 24 runs
+missed the 1 mV stretch row (ff_hot sample 5 the worst). Each trial is now compared half a step away
+from its code, so the search keeps the code nearest the flip and the residual lies within about half
+a step of zero.
+
+The half step comes from the capdac. Each side has one more cap_mim_m3_1 of 1.1 um by 1.1 um, 0.37 to
+0.41 of a unit over the capacitor corners once the kit's edge bias is counted. Its bottom plate sits
+at VCM except while CAL and the array's HOLD phase are both high, which happens only in the search's
+decisions. Then the P one goes to VREFP and the N one to VREFN, which adds about 0.38 LSB (0.6 mV)
+to the held sample, half the trim step. HOLD is made from the sampler's late track phase, so the
+capacitors move only after the top-plate switch has opened and the whole step stays on the top
+plates. The input is still shorted to VCM through the normal path, and the sequencer, its ports, the
+trim DAC and the drawn core do not change. The capdac gains ten transistors and one port (CAL).
+
+Two other ways were set aside. Moving one aux gate by one fine tap needs a borrow through the trees'
+shared index, or a third leaf on every first-level node of both trees, and a way for the two gates to
+meet on one tap at the first trial (code 32): 40 transistors or more, above the trim DAC's 180, and a
+new core layout. Feeding the calibration gates from two fine-string taps would no longer short the
+input to common mode, and the middle taps have about 12 kohm of source resistance, which leaves close
+to 40% of the half step unsettled on the 4.6 pF array after the one track cycle of a search step.
+
+A fresh reviewer, given the specification and this plan, found seven faults (rows 27 to 33 of the
+design review). The planned decode was CAL AND COMP_EN, which in the reviewer's run of the real
+sampler and capdac lost up to 41% of the step at ff_hot, because the capacitors moved before the
+top-plate switch had opened; the decode from HOLD removes that race. The first size (1.07 um) left
+out the kit's edge bias. The sampler bench now prints the half step (row half_step, 0.5 to 0.7 mV),
+so a missing or reversed step fails a short bench, and the planted fault half_step_sides (the two
+capacitors on the wrong top plates) must fail that row.
+
+In signoff sim of the sampler bench the half step is 0.575 mV at ff_hot, 0.613 mV at tt and 0.647 mV
+at ss_cold. In signoff sim of the trim bench at tt the eight samples ended with residuals of 0.05 to
+0.45 mV, of both signs. The capdac's new devices change the order of the mismatch draws, so these
+samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). The crossed
+corners in doc/crossed_corners.rst ran before this change, so they cover neither the half step nor
+the comparator bench on the extracted core.
+
+Comparator bench on the extracted core
+--------------------------------------
+
+The comparator bench ran the schematic comparator, while in traced trim runs the extracted core took
+8.4 to 10.7 ns from its clock edge to a 0.8 V latch difference at ss_cold. The bench now runs the
+drawn core's extracted netlist with the trim DAC at code 32 and the array's capacitance at its
+inputs. Its first version set the input 0.5 LSB either side of code 32's tap difference, and at
+ff_hot it found no decision at all: the extracted core's flip point lay more than 0.7 mV from the tap
+difference there. The bench now bisects the flip point first (eight runs of two cycles, to 0.03 mV)
+and then times three decisions 0.5 LSB either side of it. The flip point lies 0.33 to 1.95 mV above
+code 32's tap difference of 0.59 mV (0.92 mV at ss_cold, 1.07 mV at tt, 2.54 mV at ff_hot), and the
+slowest decision takes 8.97 ns at ss_cold, 7.00 ns at tt and 6.07 ns at ff_hot (signoff sim of
+comparator at the three corners). The bench costs about 400 CPU seconds a corner against 160 for the
+schematic one; it no longer prints the kickback and idle figures, which no row read.

@@ -5,7 +5,9 @@ The plan of guidetrimsar was reviewed before any design work by reviewers who sa
 specification and the plan. Each fault below was shown with a failing case, fixed in the plan, and
 is covered by the test or run in its last column. Rows 1 to 11 are the first review of the plan, rows
 12 and 13 a second one, rows 14 to 20 the review of the first whole converter, and rows 21 to 26 the
-review of the second trim DAC, which was given the specification and the new trim DAC's plan alone. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
+review of the second trim DAC, which was given the specification and the new trim DAC's plan alone,
+and rows 27 to 33 the review of the half-step trial in the offset search, given the specification
+and that plan. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
 at the corners of its rows; a test is under tests/ and runs with ``make test``.
 
 .. list-table::
@@ -215,3 +217,52 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - low
      - That crossing is one of the crossed corners of the block benches.
      - make crossed, ladder bench (doc/crossed_corners.rst).
+   * - 27
+     - With the half step decoded from CAL AND COMP_EN, the calibration plates moved before the
+       top-plate switch had opened, and part of the step drained into VCM: the top plates kept 59% of
+       it at ff_hot, 75% at tt and 98% at ss_cold, so a kept code could lie 0.89 mV from the flip.
+     - high
+     - The step is decoded from CAL AND HOLD. HOLD is made from the sampler's late track phase, so the
+       plates move only once the top plates float.
+     - sampler bench: the half step on floating plates after the real track phases, at every corner
+       (row half_step, 0.5 to 0.7 mV).
+   * - 28
+     - The 3/8-unit size left out the kit's MIM edge bias. A 1.07 um square is 0.349 of a unit at
+       ff_hot (capacitor low), so the half step there would be 0.545 mV against a 1.21 mV trim step.
+     - medium
+     - 1.1 um square, 0.37 to 0.41 of a unit over the capacitor corners.
+     - sampler bench at every corner (row half_step).
+   * - 29
+     - No figure measured the half step, and the binding 2 mV row passes with it missing or reversed
+       (worst residual 1.22 or 1.77 mV).
+     - medium
+     - The sampler bench prints the half step, held by row half_step. The reviewer's other proposal, a
+       nearest-code figure from the override bench's three bisections, was not built.
+     - sampler bench (row half_step); the planted fault half_step_sides, with the two capacitors on
+       the wrong top plates, must fail it.
+   * - 30
+     - The capdac's port list changes, so the sampler bench, which holds the capdac, would stop.
+     - low
+     - The capdac has a CAL port; the sampler bench drives it for its half-step sample and holds it
+       low before.
+     - sampler bench at every corner.
+   * - 31
+     - From now on CAL with TRACK low sets an analog offset. A later change that kept CAL high in
+       compare mode would shift every compare-mode flip point by half a step without failing a row.
+     - low
+     - The sequencer's testbench checks on every cycle that CAL is high with TRACK low only while the
+       comparator fires before the search has finished, and its behavioural array adds the half step.
+     - tests/test_sequencer.py (the sequencer's self-checking testbench).
+   * - 32
+     - Descriptions of the search still gave a residual between zero and one step, and the real-number
+       model, not yet written, must apply the half step or its calibration records show the old
+       window.
+     - low
+     - README and design notes describe the half step. The model's entry in signoff/pending says that
+       it must include the half step, as a parameter taken from the sampler bench.
+     - the model bench, once it exists.
+   * - 33
+     - The ten transistors add about 1% to every whole-converter run, with CI close to its budget.
+     - low
+     - The decode and switches are minimal (ten transistors in all).
+     - the wall time that .ci/run prints, and the README's bench table.
