@@ -4,7 +4,8 @@ guidetrimsar is a 10-bit, 1 MS/s differential SAR ADC in SKY130 at 1.8 V, meant 
 and temperature telemetry. It sleeps between bursts, and at every wake-up it trims its comparator
 offset through the normal signal path: the input is shorted to VCM, the comparator sees its real
 array load and kickback, and a six-step binary search with a majority of five decisions a step sets
-a replica trim pair. The first valid code follows within 6 us of leaving power-down. Full scale is
+a replica trim pair. Each trial is compared half a step away from its code, so the search keeps the
+code nearest the flip. The first valid code follows within 6 us of leaving power-down. Full scale is
 1.6 Vpp differential from a bench reference of VREFP = 1.3 V and VREFN = 0.5 V, with a 16 MHz clock
 and 16 cycles a conversion.
 
@@ -24,7 +25,7 @@ and 16 cycles a conversion.
 | Block | File | What it is |
 |---|---|---|
 | sampler | cells/sampler.spice | isolation and calibration gates, low-Vt input gates onto the bottom-plate bus, top-plate switches to VCM, the two track phases |
-| capdac | cells/capdac.spice | binary cap_mim_m3_1 arrays of 512 units a side with Vcm-based switching and their drivers |
+| capdac | cells/capdac.spice | binary cap_mim_m3_1 arrays of 512 units a side with Vcm-based switching and their drivers, and a small capacitor a side that adds half a trim step to each decision of the search |
 | comparator | cells/comparator.spice | StrongARM with kickback switches, an aux pair that is a replica of the input pair, clocked tails from VBN, SR latch |
 | trimdac | cells/trimdac.spice | one res_high_po unit throughout: 38 + 4 + 38 units with a 64-unit fine string across the middle four, whose centre is tied to VCM; two binary 32:1 PMOS trees that share five index lines, a polarity crossbar, decoupled aux gates; 174 transistors |
 | bias | cells/bias.spice | constant-gm cell with start-up branch, power-down clamps that also disable the start-up |
@@ -179,7 +180,7 @@ setting of benches/setting.inc.
 | sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 3 | 25 (ff_hot) | 67 |
 | bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 3 | 8 |
 | pd | sar_analog in power-down with the bias inside | current_ua | 1 | 41 | 41 |
-| comparator | comparator schematic with the array's capacitance and a 40 kohm aux source | decision_ns, current_ua | 3 | 158 (ss_cold) | 462 |
+| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 158 (ss_cold) | 462 |
 | comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 7 |
 | ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 66 | 612 |
 | trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 884 (ff_hot) | 2645 |
