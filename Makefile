@@ -12,7 +12,7 @@ BENCH ?= adc
 CORNER ?= tt
 CROSSED := crossed/guidetrimsar_crossed.toml
 CROSSED_BENCHES := sampler bias pd comparator comparator_noise ladder
-CROSSED_LONGEST_FIRST := ladder comparator pd sampler bias comparator_noise
+CROSSED_LONGEST_FIRST := comparator ladder pd sampler bias comparator_noise
 CROSSED_CORNERS = $(shell $(BASE_PYTHON) tools/crossed_table.py --corners $(CROSSED))
 CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner)/rc))
 
