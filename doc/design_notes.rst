@@ -469,9 +469,9 @@ capacitors on the wrong top plates) must fail that row.
 In signoff sim of the sampler bench the half step is 0.575 mV at ff_hot, 0.613 mV at tt and 0.647 mV
 at ss_cold. In signoff sim of the trim bench at tt the eight samples ended with residuals of 0.05 to
 0.45 mV, of both signs. The capdac's new devices change the order of the mismatch draws, so these
-samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). The crossed
-corners in doc/crossed_corners.rst ran before this change, so they cover neither the half step nor
-the comparator bench on the extracted core.
+samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). At the
+eleven crossed corners (make crossed at commit a39de76, doc/crossed_corners.rst) the half step lies
+between 0.572 and 0.647 mV, and the comparator on the extracted core decides within 6.5 to 8.1 ns.
 
 Comparator bench on the extracted core
 --------------------------------------
