@@ -365,8 +365,59 @@ benches use it:
      - 92,562 and 70,005
 
 The reference runs on the extracted core with a 15.5 ns window were started with these and stopped
-before they finished, to leave the machine to CI; the reference's window is now 16.5 ns, so that it
-covers the benches' own, and that check is open in signoff/pending.
+before they finished, to leave the machine to CI. The reference's window is now 16.5 ns, so that it
+covers the benches' own. The check was then run on the extracted core with the calibration half step
+in the array (make convergence at commit 0dbd002, tools/convergence_table.py). The setting runs and
+the reference runs shared the machine with other runs, which inflates their CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, setting
+     - Codes, reference
+     - Searched code, setting and reference
+     - Offset, setting (mV)
+     - Offset, reference (mV)
+     - Analysis s, setting
+     - Analysis s, reference
+     - Verdict
+   * - tt
+     - 77, 77, 77
+     - 78, 78, 78
+     - 30 and 31
+     - -0.575 at code 30
+     - 0.575 at code 31
+     - 669
+     - 3878
+     - differs
+   * - ss_cold
+     - 78, 78, 78
+     - 78, 78, 78
+     - 31 and 31
+     - -0.025
+     - -0.025
+     - 651
+     - 4097
+     - agrees
+   * - ff_hot
+     - 77, 77, 77
+     - 77, 77, 77
+     - 29 and 29
+     - -0.475
+     - -0.525
+     - 674
+     - 3695
+     - agrees
+
+At ss_cold and ff_hot the setting gives the reference's codes, searched code and offset within
+0.05 mV. At tt the two runs agree on the flip but not on the search. The setting's offset at code 30
+and the reference's at code 31 are equal and opposite, so the flip lies midway between the two codes,
+where the half-step trial of code 31 compares an input within the bisection's 0.1 mV of its
+threshold. The setting kept code 30 and the reference code 31, and one trim step (0.75 LSB) of
+difference in the comparator's offset then moved the first three codes from 78 to 77. The codes
+therefore do not meet the check at tt, and the check stays open in signoff/pending. A deck whose
+search does not sit on a tie, or a finer setting for the search, would settle it; neither was run.
 
 Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
 ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
@@ -467,9 +518,12 @@ so a missing or reversed step fails a short bench, and the planted fault half_st
 capacitors on the wrong top plates) must fail that row.
 
 In signoff sim of the sampler bench the half step is 0.575 mV at ff_hot, 0.613 mV at tt and 0.647 mV
-at ss_cold. In signoff sim of the trim bench at tt the eight samples ended with residuals of 0.05 to
-0.45 mV, of both signs. The capdac's new devices change the order of the mismatch draws, so these
-samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). At the
+at ss_cold. In signoff sim of the trim bench the eight samples ended with residuals of 0.05 to
+0.45 mV at tt (with the first size, 1.07 um), and of 0.05 to 0.65 mV at ss_cold and ff_hot (1.1 um),
+of both signs. The capdac's new devices change the order of the mismatch draws, so these
+samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). In the CI
+run of commit 5fd381a the residual lay between 0.05 and 0.65 mV in all 24 runs (ss_cold sample 3 the
+largest), so the 1 mV stretch row is met, with offsets before trim of -9.20 to +7.92 mV. At the
 eleven crossed corners (make crossed at commit a39de76, doc/crossed_corners.rst) the half step lies
 between 0.572 and 0.647 mV, and the comparator on the extracted core decides within 6.5 to 8.1 ns.
 
@@ -487,3 +541,10 @@ code 32's tap difference of 0.59 mV (0.92 mV at ss_cold, 1.07 mV at tt, 2.54 mV 
 slowest decision takes 8.97 ns at ss_cold, 7.00 ns at tt and 6.07 ns at ff_hot (signoff sim of
 comparator at the three corners). The bench costs about 400 CPU seconds a corner against 160 for the
 schematic one; it no longer prints the kickback and idle figures, which no row read.
+
+The CI run of commit 5fd381a, with the half step and the comparator bench on the extracted core,
+took 40 min 46 s on 8 cores with 17,559 s of transient analysis time over the same 58 runs. The
+comparator bench grew from 462 to 1,015 s over its three runs, but signoff starts it after the
+converter's runs, so it fills cores that the adc and cycle runs leave idle at the end. The other
+benches took a little less than in the run of 76f68a5, so part of the difference is the load of the
+machine rather than the change.

@@ -130,7 +130,7 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - high
      - A trim DAC of 174 transistors, sequences that hold only what their rows need, and a short step
        only while the comparator fires. The CI run of commit 76f68a5 took 44 min 41 s on 8 cores,
-       with 18,526 s of bench CPU.
+       with 18,526 s of bench CPU, and that of commit 5fd381a 40 min 46 s with 17,559 s.
      - The wall time that .ci/run prints, and the README's bench table.
    * - 16
      - The trim DAC was 534 of the converter's 1,128 transistors, most of them decoders and select
@@ -264,5 +264,6 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
    * - 33
      - The ten transistors add about 1% to every whole-converter run, with CI close to its budget.
      - low
-     - The decode and switches are minimal (ten transistors in all).
+     - The decode and switches are minimal (ten transistors in all). The CI run of commit 5fd381a took
+       40 min 46 s on 8 cores with 17,559 s of bench CPU, against 44 min 41 s and 18,526 s before.
      - the wall time that .ci/run prints, and the README's bench table.

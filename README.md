@@ -73,7 +73,7 @@ from taps to flip points scales the largest adjacent tap difference into max_ste
 when the gain is outside 0.9 to 1.1, a tap does not rise with the code or a flip point lies outside
 its window. It takes about 3.5 minutes of one core at its slowest corner.
 
-The CI run of commit 76f68a5 ran `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
+The CI run of commit 5fd381a ran `signoff run signoff/core.toml -j 2`, which ended in SIGNOFF PASS:
 
 | Item | Result |
 |---|---|
@@ -87,21 +87,23 @@ The CI run of commit 76f68a5 ran `signoff run signoff/core.toml -j 2`, which end
 ## Results
 
 Every figure below is from the whole `signoff run` of configuration guidetrimsar in the CI run of
-commit 76f68a5 on a clean clone (44 min 41 s on 8 cores), at the named corner. The core (comparator
-and trim DAC) is the extracted layout (capacitance only) in every bench that holds sar_analog; the
-comparator and trim DAC benches alone and the other blocks are schematics. The worst of the three
+commit 5fd381a on a clean clone (40 min 46 s on 8 cores), at the named corner. The core (comparator
+and trim DAC) is the extracted layout (capacitance only) in every bench that holds the core or
+sar_analog; the comparator's noise bench, the trim DAC's ladder bench and the other blocks are
+schematics. The worst of the three
 corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given, and the trim rows cover the
 eight locked mismatch samples at each corner. A run keeps every figure in
 build/signoff/guidetrimsar/report.json.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| sample_settling | at most 0.5 LSB | 0.019 LSB | ss_cold | sampler |
-| top_plate_common_mode | at most 2 mV | 0.127 mV | ff_hot | sampler |
+| sample_settling | at most 0.5 LSB | 0.0072 LSB | ss_cold | sampler |
+| top_plate_common_mode | at most 2 mV | 0.123 mV | ff_hot | sampler |
+| half_step | 0.5 to 0.7 mV | 0.575 to 0.647 mV | ff_hot, ss_cold | sampler |
 | bias_startup | at most 1 us | 0.067 us | ss_cold | bias |
 | bias_loop_gain | at most 0.9 | 0.66 | ff_hot | bias |
 | power_down | at most 5 uA | 0.035 uA | ff_hot | pd |
-| comparator_decision (schematic) | at most 10 ns | 6.82 ns | ss_cold | comparator |
+| comparator_decision (extracted core) | at most 10 ns | 8.97 ns | ss_cold | comparator |
 | comparator_noise (estimate from .noise) | reported | 325 uV rms | ff_hot | comparator_noise |
 | ladder_settling | at most 0.2 step | 0.050 step | tt | ladder |
 | ladder_current | 10 to 20 uA | 13.1 to 16.3 uA | all | ladder |
@@ -113,12 +115,12 @@ build/signoff/guidetrimsar/report.json.
 | active_current | at most 150 uA | 59.6 uA (52.7 at ss_cold, 70.8 at ff_hot) | tt | adc |
 | first_code | at most 1 LSB | 0 LSB | every corner | adc |
 | dc_sweep | at most 2 LSB | 0.49 LSB | tt and ff_hot | adc |
-| full_scale_ends | at most 2 LSB | 0.58 LSB | ff_hot | adc |
-| residual_offset | at most 2 mV | 1.15 mV (0.05 to 1.15 over 24 runs) | ff_hot sample 5 | trim |
-| offset before trim | reported | -5.46 to +5.26 mV | all | trim |
-| residual_offset_1mv (stretch) | at most 1 mV | 1.15 mV, missed in 3 of 24 runs | ff_hot sample 5 | trim |
-| override | 0.5 to 2 steps | 0.98 and 1.02 steps | every corner | override |
-| residual_after_full_scale | at most 2 mV | 0.95 mV | ss_cold | override |
+| full_scale_ends | at most 2 LSB | 0.90 LSB | ss_cold | adc |
+| residual_offset | at most 2 mV | 0.65 mV (0.05 to 0.65 over 24 runs) | ss_cold sample 3 | trim |
+| offset before trim | reported | -9.20 to +7.92 mV | all | trim |
+| residual_offset_1mv (stretch) | at most 1 mV | 0.65 mV, met in all 24 runs | ss_cold sample 3 | trim |
+| override | 0.5 to 2 steps | 0.98 to 1.06 steps | every corner | override |
+| residual_after_full_scale | at most 2 mV | 0.55 mV | tt | override |
 | duty_cycle | at most 1 LSB | 0 LSB | tt | cycle |
 | core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.16 mV | tt | core |
 
@@ -126,7 +128,9 @@ Every transistor row of the specification is met at every corner, and the config
 SIGNOFF OPEN because the model, the logic bench, the flow and their rows are not built yet; they
 stand in signoff/pending with the other open items. signoff/core.toml ends in SIGNOFF PASS. The
 whole-converter benches use an integration setting that a tighter reference confirmed on the
-schematic (doc/design_notes.rst); the same check on the extracted core is open.
+schematic (doc/design_notes.rst). On the extracted core it agrees at ss_cold and ff_hot; at tt the
+search sat on a tie between codes 30 and 31 and the setting and the reference kept different codes,
+so that check is open in signoff/pending.
 
 ## Running it
 
@@ -155,7 +159,7 @@ Two more targets run outside CI, because they take long. `make convergence` chec
 setting of the whole-converter benches (benches/setting.inc) against a reference with reltol ten
 times tighter and a step of about 12 ps through every evaluation (benches/reference.inc), on one
 short deck at each corner, and prints the table that doc/design_notes.rst keeps; the reference runs
-take 40 minutes of one core each. `make crossed` runs each block bench (sampler, bias, pd,
+take about an hour of one core each. `make crossed` runs each block bench (sampler, bias, pd,
 comparator, comparator_noise and ladder) once at each of eleven crossed corners, such as sf and fs at
 both temperature ends or ss at 105 C, two runs at a time. The corners and their reasons are in
 crossed/guidetrimsar_crossed.toml, which is kept out of signoff/ so CI never runs it, and
@@ -177,18 +181,18 @@ setting of benches/setting.inc.
 
 | Bench | Circuit | Figures | Runs | CPU s, slowest run | CPU s, all runs |
 |---|---|---|---|---|---|
-| sampler | sampler and capdac, a full-scale step and a step to 0 V differential | settle_error_lsb, top_cm_mv | 3 | 25 (ff_hot) | 67 |
-| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 3 | 8 |
-| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 41 | 41 |
-| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 158 (ss_cold) | 462 |
-| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 7 |
-| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 66 | 612 |
-| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 884 (ff_hot) | 2645 |
-| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 438 (tt sample 5) | 8614 |
-| override | +0.7 V converted and power-down, the measured wake-up and its search, then overrides one step either side | shift_steps, residual_mv | 3 | 650 (ff_hot) | 1891 |
-| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 1108 (ff_hot) | 3308 |
-| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 873 | 873 |
-| all | | | 58 | | 18526 |
+| sampler | sampler and capdac, a full-scale step, a step to 0 V differential and a calibration sample | settle_error_lsb, top_cm_mv, half_step_mv | 3 | 26 (tt) | 75 |
+| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 3 (ss_cold) | 7 |
+| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 40 | 40 |
+| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 359 (ss_cold) | 1015 |
+| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 9 |
+| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 52 | 525 |
+| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 844 (tt) | 2509 |
+| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 435 (tt sample 2) | 7753 |
+| override | +0.7 V converted and power-down, the measured wake-up and its search, then overrides one step either side | shift_steps, residual_mv | 3 | 609 (ff_hot) | 1760 |
+| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 1015 (ff_hot) | 3024 |
+| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 840 | 840 |
+| all | | | 58 | | 17559 |
 
 The drawn core's configuration (DRC, LVS, extraction, the core bench at three corners and its fault)
 ran beside it on two cores. `make signoff` prints this table from the run's logs with
