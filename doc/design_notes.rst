@@ -416,8 +416,42 @@ and the reference's at code 31 are equal and opposite, so the flip lies midway b
 where the half-step trial of code 31 compares an input within the bisection's 0.1 mV of its
 threshold. The setting kept code 30 and the reference code 31, and one trim step (0.75 LSB) of
 difference in the comparator's offset then moved the first three codes from 78 to 77. The codes
-therefore do not meet the check at tt, and the check stays open in signoff/pending. A deck whose
-search does not sit on a tie, or a finer setting for the search, would settle it; neither was run.
+therefore do not meet the check at tt, and the check stays open in signoff/pending.
+
+Two variants of the setting were then run on the same deck at tt (signoff sim of converge at commit
+5094130, with benches/setting.inc changed in a scratch copy; the two variants ran side by side, and
+the benches' setting ran alone afterwards):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting at tt
+     - Codes
+     - Searched code and offset (mV)
+     - CPU s
+   * - the benches' setting (1.25 ns sine)
+     - 77, 77, 77
+     - 30, -0.575
+     - 424
+   * - 0.625 ns sine, otherwise the same
+     - 78, 78, 78
+     - 31, -0.625
+     - 708
+   * - the benches' setting with reltol 1e-4
+     - 78, 78, 78
+     - 31, -0.575
+     - 1,050
+   * - the reference
+     - 78, 78, 78
+     - 31, -0.575
+     - 3,878 (loaded)
+
+Both variants resolve the tie as the reference does, so the benches' setting is the one that is not
+converged for a search decision this close to its threshold. Its bisected offsets stay within
+0.05 mV everywhere, which is why the residual and override rows are not in doubt. The finer sine
+costs two thirds more CPU and the tighter tolerance one and a half times more, in every converter
+run, which at today's 40 minutes would take CI well past its 45, so the benches keep the 1.25 ns sine and the check stays open until a cheaper way
+(for example the finer sine only while CAL is high) is measured.
 
 Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
 ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
