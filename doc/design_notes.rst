@@ -551,10 +551,10 @@ out the kit's edge bias. The sampler bench now prints the half step (row half_st
 so a missing or reversed step fails a short bench, and the planted fault half_step_sides (the two
 capacitors on the wrong top plates) must fail that row.
 
-In signoff sim of the sampler bench the half step is 0.575 mV at ff_hot, 0.613 mV at tt and 0.647 mV
-at ss_cold. In signoff sim of the trim bench the eight samples ended with residuals of 0.05 to
-0.45 mV at tt (with the first size, 1.07 um), and of 0.05 to 0.65 mV at ss_cold and ff_hot (1.1 um),
-of both signs. The capdac's new devices change the order of the mismatch draws, so these
+In signoff sim of the sampler bench on the circuit of commit 0dbd002 the half step is 0.575 mV at
+ff_hot, 0.613 mV at tt and 0.647 mV at ss_cold. In signoff sim of the trim bench the eight samples
+ended with residuals of 0.05 to 0.45 mV at tt (an uncommitted tree with the first size, 1.07 um), and
+of 0.05 to 0.65 mV at ss_cold and ff_hot (the circuit of commit 0dbd002, 1.1 um), of both signs. The capdac's new devices change the order of the mismatch draws, so these
 samples are not the ones of earlier runs (offsets before trim of -9.2 to +6.7 mV here). In the CI
 run of commit 5fd381a the residual lay between 0.05 and 0.65 mV in all 24 runs (ss_cold sample 3 the
 largest), so the 1 mV stretch row is met, with offsets before trim of -9.20 to +7.92 mV. At the
@@ -573,8 +573,11 @@ difference there. The bench now bisects the flip point first (eight runs of two 
 and then times three decisions 0.5 LSB either side of it. The flip point lies 0.33 to 1.95 mV above
 code 32's tap difference of 0.59 mV (0.92 mV at ss_cold, 1.07 mV at tt, 2.54 mV at ff_hot), and the
 slowest decision takes 8.97 ns at ss_cold, 7.00 ns at tt and 6.07 ns at ff_hot (signoff sim of
-comparator at the three corners). The bench costs about 400 CPU seconds a corner against 160 for the
-schematic one; it no longer prints the kickback and idle figures, which no row read.
+comparator at the three corners with the deck of commit 0105fe1, extracted core; the CI run of
+5fd381a gave the same figures). The bench costs about 400 CPU seconds a corner against 160 for the
+schematic one; it no longer prints the kickback and idle figures, which no row read. A first run of the
+extracted bench also printed no kickback figure, because a vector made in the operating-point plot
+is not visible once a transient has run; values carried across analyses are now string variables.
 
 The CI run of commit 5fd381a, with the half step and the comparator bench on the extracted core,
 took 40 min 46 s on 8 cores with 17,559 s of transient analysis time over the same 58 runs. The

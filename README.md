@@ -130,7 +130,9 @@ stand in signoff/pending with the other open items. signoff/core.toml ends in SI
 whole-converter benches use an integration setting that a tighter reference confirmed on the
 schematic (doc/design_notes.rst). On the extracted core it agrees at ss_cold and ff_hot; at tt the
 search sat on a tie between codes 30 and 31 and the setting and the reference kept different codes,
-so that check is open in signoff/pending.
+so that check is open in signoff/pending. The whole-converter figures at tt in the table above
+(trimdac, trim, override, adc and cycle) therefore come from a setting that the reference has not
+confirmed at tt on the extracted core; those at ss_cold and ff_hot come from one that it has.
 
 ## Running it
 
