@@ -1,10 +1,12 @@
 * integration setting of the whole-converter benches
 * The latch regenerates from microvolts that the truncation-error control cannot see, so a step
 * longer than its time constant (130 to 280 ps) rings it about balance. A sine on its own
-* capacitor, for 16.25 ns after every rising clock edge that fires the comparator, holds the step
-* near 165 ps there, and the loose truncation tolerance keeps the steps long everywhere else. The
-* extracted core decides in up to 11 ns at ss_cold. The period divides the window and the clock
-* period, so the sine starts and ends at zero.
+* capacitor holds the step near 80 ps from every rising clock edge that fires the comparator until
+* the latch nodes have split by a few hundred millivolts, and the loose truncation tolerance keeps
+* the steps long everywhere else. The sine fades with the split instead of stopping, so the step
+* control sees no jump. The window ends 16.25 ns after the edge, past the extracted core's slowest
+* decision (11 ns at ss_cold), on a whole number of periods.
 .option xtrtol=7
-bstep_hold step_hold 0 v=((time - 10n) - floor((time - 10n)/62.5n)*62.5n < 16.25n && v(comp_en) > 0.5*vdd) ? sin(6.283185307*time/1.25n) : 0
+bstep_hold step_hold 0 v=((time - 10n) - floor((time - 10n)/62.5n)*62.5n < 16.25n && v(comp_en) > 0.5*vdd)
++ ? sin(6.283185307*time/0.625n) * exp(-((v(xadc.xcore.xcomparator_xp) - v(xadc.xcore.xcomparator_xn))/0.15)^2) : 0
 cstep_hold step_hold 0 1p
