@@ -1,0 +1,165 @@
+`timescale 1ns / 1ps
+
+// The sequencer around the model of sar_analog, woken once, converting the levels of
+// +model_levels (printed as "code INDEX CODE") and then +model_sine points of a coherent sine
+// (printed as "sine INDEX CODE").
+module model_run;
+
+  localparam real Period = 62.5;
+  localparam real SamplePeriod = 16.0 * Period;
+  localparam real TwoPi = 6.283185307179586;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic pd = 1'b1;
+  logic comp;
+  logic pd_a, cal, track, comp_en, drdy, cal_done, comp_out;
+  logic [8:0] up, dn;
+  logic [5:0] trim, trim_code;
+  logic [9:0] dout;
+  real vinp = 0.0;
+  real vinn = 0.0;
+
+  sar_sequencer sequencer (
+      .clk,
+      .rst_n,
+      .pd,
+      .override_en(1'b0),
+      .override_code(6'd0),
+      .compare_en(1'b0),
+      .comp,
+      .pd_a,
+      .cal,
+      .track,
+      .comp_en,
+      .up,
+      .dn,
+      .trim,
+      .dout,
+      .drdy,
+      .cal_done,
+      .trim_code,
+      .comp_out
+  );
+
+  sar_analog_model analog (
+      .clk,
+      .pd(pd_a),
+      .cal,
+      .track,
+      .comp_en,
+      .up,
+      .dn,
+      .trim,
+      .vinp,
+      .vinn,
+      .comp
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic set_input(input real volts);
+    vinp = volts / 2.0;
+    vinn = -volts / 2.0;
+  endtask
+
+  // levels file
+  real levels[$];
+
+  task automatic read_levels(input string path);
+    integer file;
+    int line_number;
+    string line, extra;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model_run: cannot open levels file %s", path);
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      if ($sscanf(line, "%s", extra) <= 0) continue;
+      if ($sscanf(line, "%f %s", value, extra) != 1)
+        $fatal(1, "model_run: %s line %0d is not one number", path, line_number);
+      levels.push_back(value);
+    end
+    $fclose(file);
+    if (levels.size() == 0) $fatal(1, "model_run: %s holds no level", path);
+  endtask
+
+  // coherent sine, set on each rising edge to its value at the next falling edge, where TRACK falls
+  int  sine_points = 0;
+  int  sine_cycles = 0;
+  real sine_amplitude = 0.75;
+  bit  sine_on = 1'b0;
+
+  function automatic int common_divisor(input int a, input int b);
+    int rest;
+    while (b != 0) begin
+      rest = a % b;
+      a = b;
+      b = rest;
+    end
+    return a;
+  endfunction
+
+  always @(posedge clk)
+    if (sine_on)
+      set_input(sine_amplitude * $sin(TwoPi * real'(sine_cycles) / real'(sine_points) *
+                                      ($realtime + Period / 2.0) / SamplePeriod));
+
+  task automatic wait_drdy();
+    for (int i = 0; i < 40; i++) begin
+      @(negedge clk);
+      #1 if (drdy) return;
+    end
+    $fatal(1, "model_run: no data-ready within 40 cycles");
+  endtask
+
+  string levels_file;
+
+  initial begin
+    if ($value$plusargs("model_levels=%s", levels_file)) read_levels(levels_file);
+    if ($value$plusargs("model_sine=%d", sine_points)) begin
+      if (sine_points < 8) $fatal(1, "model_run: +model_sine needs at least 8 points");
+      if (!$value$plusargs("model_sine_cycles=%d", sine_cycles))
+        for (sine_cycles = sine_points / 2 - 1; common_divisor(sine_points, sine_cycles) != 1; sine_cycles--);
+      if (sine_cycles < 1 || 2 * sine_cycles >= sine_points || common_divisor(sine_points, sine_cycles) != 1)
+        $fatal(1, "model_run: %0d cycles in %0d points is not a coherent sine below Nyquist", sine_cycles,
+               sine_points);
+      if ($value$plusargs("model_sine_amplitude=%f", sine_amplitude) && sine_amplitude <= 0.0)
+        $fatal(1, "model_run: the sine's amplitude must be positive");
+    end
+    if (levels.size() == 0 && sine_points == 0) $fatal(1, "model_run: give +model_levels=FILE or +model_sine=N");
+
+    // one wake-up, with the first level on the input
+    if (levels.size() > 0) set_input(levels[0]);
+    #200 rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    #5 pd = 1'b0;
+    for (int i = 0; i < 200 && !drdy; i++) begin
+      @(negedge clk);
+      #1;
+    end
+    if (!drdy) $fatal(1, "model_run: no data-ready within 200 cycles of wake-up");
+    $display("trim %0d", trim_code);
+
+    foreach (levels[i]) begin
+      if (i > 0) begin
+        set_input(levels[i]);
+        wait_drdy();
+      end
+      $display("code %0d %0d", i, dout);
+    end
+
+    if (sine_points > 0) begin
+      $display("sine_cycles %0d", sine_cycles);
+      $display("sine_frequency_hz %0.6e", real'(sine_cycles) / real'(sine_points) / (SamplePeriod * 1e-9));
+      sine_on = 1'b1;
+      for (int i = 0; i < sine_points; i++) begin
+        wait_drdy();
+        $display("sine %0d %0d", i, dout);
+      end
+    end
+    $finish;
+  end
+
+endmodule
