@@ -17,7 +17,7 @@ iverilog -g2012 -o logic_reset_tb.vvp "$root/rtl/sar_sequencer.sv" "$root/tb/log
 # checks with the model's noise at zero, statistics at nominal noise, reset test
 vvp -n logic_tb.vvp +model_params="$root/tests/cases/model_quiet.params" > checks.log 2>&1
 checks_status=$?
-vvp -n logic_tb.vvp +statistics=1000 > statistics.log 2>&1
+vvp -n logic_tb.vvp +statistics="${LOGIC_WAKEUPS:-1000}" > statistics.log 2>&1
 statistics_status=$?
 vvp -n logic_reset_tb.vvp > reset.log 2>&1
 reset_status=$?

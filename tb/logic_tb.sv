@@ -92,7 +92,8 @@ module logic_tb;
     if (rst_n) begin
       // Icarus 13 returns a stale $isunknown in an always block, so the reduction XOR finds X and Z.
       check((^{pd_a, cal, track, comp_en, up, dn, trim, dout, drdy, cal_done, trim_code, comp_out}) !== 1'bx,
-            $sformatf("known outputs out of reset: %b %b %b %b %b %b %b %b %b %b %b %b", pd_a, cal, track, comp_en, up, dn, trim, dout, drdy, cal_done, trim_code, comp_out));
+            $sformatf("known outputs out of reset: %b %b %b %b %b %b %b %b %b %b %b %b", pd_a, cal, track,
+                      comp_en, up, dn, trim, dout, drdy, cal_done, trim_code, comp_out));
       check((up & dn) == 0, $sformatf("UP and DN both high on a pair (%b, %b)", up, dn));
       if (cal && !track)
         check(comp_en && !cal_done && !pd_a, "CAL with TRACK low outside the search's decisions");
@@ -167,6 +168,7 @@ module logic_tb;
 
   // releases power-down between edges, and returns the cycles to the first drdy
   task automatic wake(output int taken);
+    check(pd && pd_a, "asleep before a wake-up");
     @(posedge clk);
     #5 pd = 1'b0;
     calibration_decisions = 0;
@@ -245,7 +247,7 @@ module logic_tb;
   endfunction
 
   int  taken;
-  int  search_stops[3] = '{29, 44, 60};
+  int  search_stops[3] = '{31, 44, 60};
   real searched_offsets[$] = '{-60e-3, -37.5e-3, -30e-3, -10.2e-3, -0.31e-3, 0.29e-3, 4.1e-3, 10.4e-3, 30.3e-3,
                                37.5e-3, 45e-3};
 
@@ -299,21 +301,25 @@ module logic_tb;
     check(taken == 77, $sformatf("wake-up after power-down in a conversion took %0d cycles", taken));
     check_search("after power-down in a conversion");
     ramp(5, 0.25, -0.25);
+    @(posedge clk);
+    power_down("after a ramp");
 
     // power-down at three points of the search, each followed by a full search
     foreach (search_stops[i]) begin
-        set_raw_offset(searched_offsets[3 * i + 1]);
-        @(posedge clk);
-        #5 pd = 1'b0;
-        cycles(search_stops[i]);
-        @(posedge clk);
-        power_down($sformatf("in the search, %0d cycles after wake-up", search_stops[i]));
-        wake(taken);
-        check(taken == 77, $sformatf("wake-up after power-down in a search took %0d cycles", taken));
-        check_search("after power-down in the search");
-        @(posedge clk);
-        power_down("after a search");
-      end
+      set_raw_offset(searched_offsets[3 * i + 1]);
+      @(posedge clk);
+      #5 pd = 1'b0;
+      calibration_decisions = 0;
+      cycles(search_stops[i]);
+      @(posedge clk);
+      check(cal && !cal_done && calibration_decisions > 0, "power-down falls in the search");
+      power_down($sformatf("in the search, %0d cycles after wake-up", search_stops[i]));
+      wake(taken);
+      check(taken == 77, $sformatf("wake-up after power-down in a search took %0d cycles", taken));
+      check_search("after power-down in the search");
+      @(posedge clk);
+      power_down("after a search");
+    end
 
     // reset in the middle of a conversion
     set_raw_offset(-21.4e-3);
@@ -347,6 +353,7 @@ module logic_tb;
     #5 pd = 1'b0;
     calibration_decisions = 0;
     cycles(40);
+    check(cal && !cal_done && calibration_decisions > 0, "override raised in the search");
     override_en   = 1'b1;
     override_code = 6'd3;
     wait_cal_done();
@@ -414,8 +421,11 @@ module logic_tb;
   endtask
 
   task automatic wait_cal_done();
-    for (int i = 0; i < 100 && !cal_done; i++) @(negedge clk);
-    #1 check(cal_done, "the search finishes");
+    for (int i = 0; i < 100 && !cal_done; i++) begin
+      @(negedge clk);
+      #1;
+    end
+    check(cal_done, "the search finishes");
   endtask
 
   // the search's statistics over seeded offsets, with the vote and with one decision a step
