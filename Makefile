@@ -18,7 +18,7 @@ CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSS
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test tables levels convergence crossed crossed-runs clean
+.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test logic tables levels convergence crossed crossed-runs clean
 
 all: venv cosim
 
@@ -72,6 +72,11 @@ rtl-test:
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o build/rtl/sar_sequencer_tb.vvp rtl/sar_sequencer.sv tb/sar_sequencer_tb.sv
 	vvp -n build/rtl/sar_sequencer_tb.vvp
+
+# the logic bench alone, as signoff runs it: the sequencer around the model, and the reset test
+logic:
+	rm -rf build/logic
+	SIGNOFF_DIR=build/logic sh tb/logic.sh
 
 # The converge deck with the benches' integration setting and with the tighter reference, at every
 # corner, outside CI. The reference runs take close to an hour of one core each.
