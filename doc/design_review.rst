@@ -73,15 +73,15 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
        finished search.
      - The sequencer's Icarus testbench (tests/test_sequencer.py) runs each case: override raised mid-
        search, held across a wake-up, released while awake, and power-down mid-search. The logic bench
-       row comes with the model.
+       (row logic_bench) repeats them around the real-number model, with reset in a conversion.
    * - 8
      - The aux gates' own kT/C noise, 0.33 to 0.37 mV at 78 fF, was left out of the comparator
        budget.
      - medium
      - Replica aux pair, 0.2 to 0.3 pF on each aux gate, and a .noise estimate of the core with the
        strings and trees in place.
-     - comparator_noise bench (an estimate from .noise). The calibration statistics with and without
-       the vote come with the model.
+     - comparator_noise bench (an estimate from .noise). The logic bench prints the calibration
+       statistics with and without the vote at the model's nominal noise, without a limit.
    * - 9
      - With every step at its lower acceptance limit the reach from code 31 or 32 is 34.4 mV.
      - medium
