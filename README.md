@@ -133,6 +133,8 @@ search sat on a tie between codes 30 and 31 and the setting and the reference ke
 so that check is open in signoff/pending. The whole-converter figures at tt in the table above
 (trimdac, trim, override, adc and cycle) therefore come from a setting that the reference has not
 confirmed at tt on the extracted core; those at ss_cold and ff_hot come from one that it has.
+The model and the logic bench came after that run. The logic bench's rows were met in a signoff sim
+of that bench alone (see below), and the whole configuration has not been run with them yet.
 
 ## Running it
 
@@ -141,7 +143,7 @@ Two commands do everything on a machine that has the EDA tools below:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the Python environment, the co-simulated sequencer and the core's GDS from source, runs `signoff run` whole on each configuration in signoff/ (the two side by side), then prints signoff/pending and the benches' CPU table |
-| `make test` | runs the project's own tests (measurement code, generated files, sequencer in Icarus and Yosys) |
+| `make test` | runs the project's own tests (measurement code, generated files, sequencer in Icarus and Yosys, the model and the logic bench's script) |
 
 `.ci/run` installs the Debian packages it needs (make, python3, python3-venv), checks for the tools,
 runs both and prints its own wall time. The tools come with the machine: ngspice with XSPICE and d_cosim, Icarus Verilog,
@@ -155,7 +157,8 @@ signoff/core.toml. Only a last line of SIGNOFF PASS is signed off. Today the cor
 SIGNOFF PASS and the converter's in SIGNOFF OPEN, which means that everything that failed is on
 signoff/pending, with its reason and best figure. That list is printed at the end of every CI run.
 
-While designing, one bench runs at one corner with `make sim BENCH=trim CORNER=ss_cold`.
+While designing, one bench runs at one corner with `make sim BENCH=trim CORNER=ss_cold`, and
+`make logic` runs the logic bench alone into build/logic.
 
 Two more targets run outside CI, because they take long. `make convergence` checks the integration
 setting of the whole-converter benches (benches/setting.inc) against a reference with reltol ten
@@ -200,12 +203,108 @@ The drawn core's configuration (DRC, LVS, extraction, the core bench at three co
 ran beside it on two cores. `make signoff` prints this table from the run's logs with
 tools/bench_cpu.py.
 
+## Model and logic bench
+
+model/sar_analog_model.sv is a real-number model of sar_analog. It has the analog top's logic ports,
+and the differential input comes in as two real ports, vinp and vinn, in volts about VCM (Icarus 13
+carries real values through module ports). We wrote it to read like the circuit's equations:
+
+| Stage | Equation |
+|---|---|
+| sampling, at TRACK's falling edge | v_bus = v_in + (v_start - v_in) exp(-t_track / tau_track), with v_in = 0 while CAL is high and v_start the bus when TRACK rose; v_held = v_bus + n sqrt(2 k T / c_sample) |
+| array and half step, TRACK low | v_cmp = attenuation (-v_held + sum over k of (UP_k - DN_k) weight_k + half_step if CAL) |
+| top plates, TRACK high | v_cmp = 0 |
+| comparator, rising CLK with COMP_EN | COMP = (v_cmp + noise_comparator n1 + noise_aux n2 > offset_k), 2 ns later, k the trim code |
+| bias start-up | for t_bias after PD falls, each decision is a random bit |
+| power-down | the bus and the held sample are parked at 0 V |
+
+The held sample enters v_cmp with a minus sign because the input is sampled on the bottom plates.
+Each n is a fresh unit Gaussian from one generator seeded by `+model_seed=N` (1 by default). The
+parameters come from the file named by `+model_params=FILE`, one `name value` a line in SI units with
+`#` comments. Every name must be given exactly once, and a missing file, an unknown, missing or
+repeated name, or a line that is not a name and a number stops the simulation with $fatal. Without
+the plusarg the model takes the nominal values below.
+
+| Name | Unit | Meaning | Nominal |
+|---|---|---|---|
+| vrefp, vrefn | V | references | 1.3, 0.5 |
+| temperature_k | K | temperature for kT/C | 300 |
+| tau_track | s | tracking time constant | 1.5e-9 |
+| c_sample | F | sampling capacitance of one side | 4e-12 |
+| attenuation | | top-plate attenuation from the converter's input to the comparator's | 1 |
+| weight0 to weight8 | V | bit pair k at the converter's input | 2^k (vrefp - vrefn) / 512 |
+| offset0 to offset63 | V | comparator's flip at trim code k, at its input | (k - 31.5) 1.173e-3 |
+| half_step | V | calibration half step at the converter's input | 0.5865e-3 |
+| noise_comparator, noise_aux | V rms | comparator noise and the aux gates' own noise, at its input | 0.25e-3, 0.1e-3 |
+| t_bias | s | bias start-up after PD falls | 0.5e-6 |
+
+model/model_run.sv wakes the sequencer and the model once and prints `trim K` for the searched code.
+With `+model_levels=FILE` (one level in volts a line) it prints `code INDEX CODE` for each level, one
+conversion each. With `+model_sine=N` it then prints `sine INDEX CODE` for N conversions of a coherent
+sine, of `+model_sine_cycles=M` cycles (by default the largest M below N/2 with no factor in common
+with N) and peak `+model_sine_amplitude=V` (0.75 V by default). The sine is set on each rising edge to
+its value at the next falling edge, where TRACK falls, so every sample lies exactly on it. For example:
+
+```
+iverilog -g2012 -o build/model_run.vvp rtl/sar_sequencer.sv model/sar_analog_model.sv model/model_run.sv
+vvp -n build/model_run.vvp +model_params=tt.params +model_levels=levels.txt +model_sine=4096
+```
+
+The logic bench (bench `logic`, tb/logic.sh) compiles rtl/sar_sequencer.sv with the model and
+tb/logic_tb.sv, and the sequencer with tb/logic_reset_tb.sv, and runs them in Icarus. Its checks
+run on tests/cases/model_quiet.params, which sets every noise source to zero, the attenuation to 0.96
+and the weights up to 0.4% off nominal, so each expected code is exact: the successive approximation
+on the model's own weights, attenuation and offset. Every failed check is printed with its time and
+counted in `failures`.
+
+| Case | What is checked |
+|---|---|
+| searches | raw offsets from -60 to +45 mV, beyond the trim reach on both sides: the searched code equals the search on the model's offsets and the code nearest the flip, saturating at 0 and 63; cal_done, 30 search decisions and 77 cycles to the first drdy |
+| vote | one and two wrong decisions, first or last in every step, on four offsets |
+| conversions | 700 levels from -0.821 to +0.820 V, each code against the model's arithmetic, 16 cycles apart |
+| power-down | in a conversion and at three points of the search: the power-down values at once, cal_done cleared, dout held, and a whole search at the next wake-up |
+| reset | in a conversion: the reset values at once, then a wake-up with a whole search and correct codes |
+| override | raised in a search and not sampled; held across a wake-up, which skips the search in 41 cycles with cal_done low and the trim DAC on override_code as it changes; released while awake and held until power-down; then a normal search |
+| compare mode | from wake-up and raised while converting: one track and one decision cycle, comp_out against the model 0.2 to 1.6 mV either side of the flip and at +-0.7 V, then conversions again |
+| monitors | at every falling edge out of reset: no unknown output, never UP and DN on one pair, CAL with TRACK low only in the search's decisions |
+
+The bench then runs 1000 wake-ups with the model's nominal noise and raw offsets drawn evenly from
+-30 to +30 mV, once with the vote and once with the first decision of each step copied to the other
+four, which is a search of one decision a step. It prints the share of searches that ended away from
+the noiseless search's code and the largest residual offset, referred to the input. These figures
+have no limit. The reset test starts two copies of the sequencer with every register unknown,
+asserts reset between clock edges with pd high in one and low in the other, and reads every output
+bit at every clock edge from the first one on, for 20 cycles in reset and 120 after release.
+`unknown_outputs` counts the output bits that were ever unknown. A missing figure, a compilation
+error or a stopped simulation makes the bench fail.
+
+`signoff sim signoff/guidetrimsar.toml logic --corner tt` at commit d544d0b printed these figures in
+17 s of CPU:
+
+| Figure | Row | Result |
+|---|---|---|
+| failures | logic_bench, at most 0 | 0 of 32,971 checks |
+| unknown_outputs | logic_reset, at most 0 | 0 |
+| vote_error_rate | none | 0.098 |
+| no_vote_error_rate | none | 0.192 |
+| vote_residual_max_mv | none | 0.862 mV |
+| no_vote_residual_max_mv | none | 1.429 mV |
+
+The vote halves the share of searches that end away from the noiseless search's code, and lowers the
+worst residual from 1.43 to 0.86 mV.
+
+tests/faults/majority_threshold.patch is the planted logic fault. It makes a trial keep its bit only
+on four decisions of five, and a signoff sim of bench logic on a patched copy of d544d0b printed
+failures = 6 (the six searches with two wrong decisions in a step that should keep its bit), so
+logic_bench was missed. Its [[fault]] entry has not been run by `signoff run` yet.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file |
-| rtl/, tb/ | the sequencer and its Icarus testbench (`make rtl-test`) |
+| rtl/, tb/ | the sequencer, its Icarus testbench (`make rtl-test`), the logic bench and the reset test (`make logic`) |
+| model/ | the real-number model of sar_analog and the module that runs it with the sequencer |
 | benches/ | ngspice decks, converter.inc for the whole-converter benches, the co-simulated tester |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | crossed/ | the crossed-corner configuration of the block benches, run by `make crossed` alone |
