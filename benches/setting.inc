@@ -6,6 +6,7 @@
 * the steps long everywhere else. The sine fades with the split instead of stopping, so the step
 * control sees no jump. The window ends 16.25 ns after the edge, past the extracted core's slowest
 * decision (11 ns at ss_cold), on a whole number of periods.
+* xcomparator_xp and xcomparator_xn are the latch nodes as the extracted core names them.
 .option xtrtol=7
 bstep_hold step_hold 0 v=((time - 10n) - floor((time - 10n)/62.5n)*62.5n < 16.25n && v(comp_en) > 0.5*vdd)
 + ? sin(6.283185307*time/0.625n) * exp(-((v(xadc.xcore.xcomparator_xp) - v(xadc.xcore.xcomparator_xn))/0.15)^2) : 0

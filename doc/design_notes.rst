@@ -453,6 +453,46 @@ costs two thirds more CPU and the tighter tolerance one and a half times more, i
 run, which at today's 40 minutes would take CI well past its 45, so the benches keep the 1.25 ns sine and the check stays open until a cheaper way
 (for example the finer sine only while CAL is high) is measured.
 
+Two cheaper ways were then run at tt on the same deck, side by side with the benches' setting and
+six runs on 8 cores (signoff sim of converge at commit 2fa198b, with benches/setting.inc changed in
+scratch copies). In the second and third rows the sine is multiplied by
+exp(-((V(xp) - V(xn)) / 0.15 V)^2), where xp and xn are the latch's nodes, so it fades once the latch
+has split by a few hundred millivolts and the fine step is paid only while the decision is still
+open. At tt and ff_hot that ends 6 to 7 ns after the edge, well inside the 16.25 ns window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting at tt
+     - Codes
+     - Searched code and offset (mV)
+     - Analysis s
+   * - the benches' setting (1.25 ns sine through the window)
+     - 77, 77, 77
+     - 30, -0.575
+     - 563
+   * - 0.625 ns sine while CAL is high, 1.25 ns otherwise
+     - 78, 78, 78
+     - 31, +0.675
+     - 630
+   * - 1.25 ns sine fading with the latch's split
+     - 77, 77, 77
+     - 30, -0.525
+     - 448
+   * - 0.625 ns sine fading with the latch's split
+     - 78, 78, 78
+     - 31, +0.625
+     - 521
+
+The fading 0.625 ns sine gives the reference's codes and searched code at tt for less CPU than the
+benches' setting, because the step is long again as soon as the latch has decided. In the same batch
+it gave 78, 78, 78 with code 31 and -0.025 mV at ss_cold (614 s), and 77, 77, 77 with code 29 and
+-0.475 mV at ff_hot (455 s), which are the reference's codes and within 0.05 mV of its offsets at
+commit 0dbd002. The benches now use it (commit 6c90372). The fade reads the latch's nodes by their
+names in the extracted core (xcomparator_xp and xcomparator_xn). If the layout renamed them,
+ngspice would make two new nodes that the decks' 1 Tohm shunts hold at zero, so the sine would not
+fade and the runs would be slower but no coarser.
+
 Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
 ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
 others ran side by side with about ten runs on 8 cores, which slows each a little, so the first and
