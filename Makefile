@@ -18,7 +18,7 @@ CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSS
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test logic tables levels convergence crossed crossed-runs clean
+.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test logic datasheet tables levels convergence crossed crossed-runs clean
 
 all: venv cosim
 
@@ -77,6 +77,19 @@ rtl-test:
 logic:
 	rm -rf build/logic
 	SIGNOFF_DIR=build/logic sh tb/logic.sh
+
+# The datasheet's results table and plots, from a whole signoff run of the converter (RUN names it,
+# for example RUN='the CI run of commit 1234abc') and a trace of the sequencer round the model.
+DATASHEET_RUN ?= build/signoff/guidetrimsar
+
+datasheet: venv
+	@test -n "$(RUN)" || { echo "datasheet: give RUN, the run that made $(DATASHEET_RUN)"; exit 1; }
+	@mkdir -p build/datasheet
+	$(IVERILOG) -g2012 -o build/datasheet/model_run.vvp rtl/sar_sequencer.sv model/sar_analog_model.sv model/model_run.sv
+	printf '0.3\n-0.3\n' > build/datasheet/levels.txt
+	vvp -n build/datasheet/model_run.vvp +model_levels=build/datasheet/levels.txt +model_trace=110 > build/datasheet/trace.log
+	$(PYTHON) tools/datasheet_table.py $(DATASHEET_RUN)/spec/values.csv --run "$(RUN)" --out doc/datasheet_results.rst
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUN) build/datasheet/trace.log doc
 
 # The converge deck with the benches' integration setting and with the tighter reference, at every
 # corner, outside CI. The reference runs take close to an hour of one core each.

@@ -114,10 +114,22 @@ module model_run;
     $fatal(1, "model_run: no data-ready within 40 cycles");
   endtask
 
+  // +model_trace=N prints the sequencer's outputs at each of the first N falling edges
+  int trace_cycles = 0;
+  int traced = 0;
+
+  always @(negedge clk)
+    if (traced < trace_cycles) begin
+      #1 $display("trace %0.1f %b %b %b %b %0d %b", $realtime, pd_a, cal, track, comp_en, trim, drdy);
+      traced++;
+    end
+
   string levels_file;
 
   initial begin
     if ($value$plusargs("model_levels=%s", levels_file)) read_levels(levels_file);
+    if ($value$plusargs("model_trace=%d", trace_cycles) && trace_cycles < 0)
+      $fatal(1, "model_run: +model_trace needs a count of cycles");
     if ($value$plusargs("model_sine=%d", sine_points)) begin
       if (sine_points < 8) $fatal(1, "model_run: +model_sine needs at least 8 points");
       if (!$value$plusargs("model_sine_cycles=%d", sine_cycles))
