@@ -18,7 +18,7 @@ CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSS
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim test rtl-test tables levels convergence crossed crossed-runs clean
+.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim flow test rtl-test tables levels convergence crossed crossed-runs clean
 
 all: venv cosim
 
@@ -64,6 +64,10 @@ signoff-%:
 # one bench at one corner while designing
 sim: venv cosim
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/guidetrimsar.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER) -j 1
+
+# the sequencer through OpenROAD-flow-scripts alone, into build/flow
+flow: venv
+	NUM_CORES=2 $(PYTHON) flow/run_flow.py build/flow
 
 test: venv cosim
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m pytest -q tests
