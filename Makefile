@@ -67,7 +67,7 @@ sim: venv cosim
 
 # the sequencer through OpenROAD-flow-scripts alone, into build/flow
 flow: venv
-	NUM_CORES=2 $(PYTHON) flow/run_flow.py build/flow
+	$(PYTHON) flow/run_flow.py build/flow
 
 test: venv cosim
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m pytest -q tests

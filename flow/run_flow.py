@@ -86,9 +86,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for stage in STAGES:
         shutil.rmtree(folder / stage, ignore_errors=True)
-    cores = os.environ.get("NUM_CORES", "2")
+    # two threads, because a whole sign-off runs this beside its ngspice runs
     run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
-         f"WORK_HOME={folder}", f"NUM_CORES={cores}"], folder / "flow.log", folder)
+         f"WORK_HOME={folder}", "NUM_CORES=2"], folder / "flow.log", folder)
 
     results = folder / "results/sky130hd/sar_sequencer/base"
     paths = {"results": results, "sdc": ROOT / "flow/sar_sequencer.sdc", "folder": folder}

@@ -84,6 +84,51 @@ The CI run of commit 5fd381a ran `signoff run signoff/core.toml -j 2`, which end
 | core_trim_step, at most 1.25 mV | 1.145 to 1.159 mV over tt, ss_cold and ff_hot, extracted |
 | faults | tests/faults/core_quad_crossed.patch, which wires half of XMinp to dn, is caught by lvs |
 
+## Sequencer flow
+
+The sequencer is taken from RTL to a routed layout by OpenROAD-flow-scripts on the stock sky130hd
+platform, with flow/config.mk and the constraints in flow/sar_sequencer.sdc. flow/run_flow.py runs
+the flow in a folder of its own, then times the routed design with its extracted parasitics in
+OpenROAD's OpenSTA, one library corner at a time, with a derate of 5% either way
+(`set_timing_derate -early 0.95 -late 1.05`). It runs as the bench flow of
+signoff/guidetrimsar.toml, once whatever the corner, and `make flow` runs it alone into build/flow.
+tools/flow_reports.py reads the reports, and the script exits non-zero when the flow fails or a
+report is missing or unreadable.
+
+The clock is 16 MHz (62.5 ns on clk). Every register samples on the falling edge, while the
+comparator fires on the rising edge, so the constraints count the input and output delays from the
+rising edge and each port path has half a cycle. comp and the other synchronous inputs arrive 10 ns
+after it (the limit of row comparator_decision), and the outputs must be there 25 ns before
+it, which leaves the logic 6.25 ns and the array the rest of the low half. rst_n and pd are
+asynchronous and go through the sequencer's own synchronisers, so they are false paths.
+
+| Corner | Library | Used for |
+|---|---|---|
+| slow | ss_n40C_1v60 | setup, hold, and repair in the flow |
+| fast | ff_n40C_1v95 | setup, hold, and repair in the flow |
+| typical | tt_025C_1v80 | power and leakage |
+
+The slow library is colder than the converter's ss_cold corner, because a short register path of
+sky130 hd cells at 1.6 V was slightly slower at -40 C than at 100 C, and the fast one has the kit's
+highest supply at its lowest temperature. The flow repairs at
+both (`CORNERS = slow fast`) with a hold margin of 0.1 ns. For power, every input toggles once in
+ten clock cycles and comp, a fresh decision each cycle, once in two. OpenSTA carries these
+activities through the logic, and leakage is the library's.
+
+`signoff sim signoff/guidetrimsar.toml flow --corner tt` at commit 357fc08 gave:
+
+| Row | Limit | Figure |
+|---|---|---|
+| logic_setup | at least 0 ns | 3.18 ns at slow (5.36 ns at fast) |
+| logic_hold | at least 0 ns | 0.176 ns at fast (0.374 ns at slow) |
+| logic_routing | at most 0 | 0 router and 0 antenna violations |
+| logic_power | reported | 171 uW at typical |
+| logic_leakage | reported | 2.41 nW at typical |
+
+The worst setup path runs from a register to the output pd_a, and the worst hold path joins the two
+stages of the reset synchroniser. The run took 4 min 51 s of wall time and 6 min 34 s of CPU on two
+cores (`NUM_CORES=2`), in 0.65 GB.
+
 ## Results
 
 Every figure below is from the whole `signoff run` of configuration guidetrimsar in the CI run of
@@ -125,8 +170,9 @@ build/signoff/guidetrimsar/report.json.
 | core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.16 mV | tt | core |
 
 Every transistor row of the specification is met at every corner, and the configuration ends in
-SIGNOFF OPEN because the model, the logic bench, the flow and their rows are not built yet; they
-stand in signoff/pending with the other open items. signoff/core.toml ends in SIGNOFF PASS. The
+SIGNOFF OPEN because the model, the logic bench and their rows are not built yet. They stand in
+signoff/pending with the other open items. The flow bench came after that run, and its figures are
+under Sequencer flow. signoff/core.toml ends in SIGNOFF PASS. The
 whole-converter benches use an integration setting that a tighter reference confirmed on the
 schematic (doc/design_notes.rst). On the extracted core it agrees at ss_cold and ff_hot; at tt the
 search sat on a tie between codes 30 and 31 and the setting and the reference kept different codes,
@@ -145,7 +191,7 @@ Two commands do everything on a machine that has the EDA tools below:
 
 `.ci/run` installs the Debian packages it needs (make, python3, python3-venv), checks for the tools,
 runs both and prints its own wall time. The tools come with the machine: ngspice with XSPICE and d_cosim, Icarus Verilog,
-Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`. PyPI gives numpy, pytest and
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`. PyPI gives numpy, pytest and
 gdstk. `make layout` alone writes build/gds/core.gds, and `make picture` renders it to doc/core_layout.png
 with a Python that has KLayout's module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`).
 
@@ -206,6 +252,7 @@ tools/bench_cpu.py.
 |---|---|
 | cells/ | one block a file |
 | rtl/, tb/ | the sequencer and its Icarus testbench (`make rtl-test`) |
+| flow/ | the sequencer's OpenROAD-flow-scripts design, its constraints and the flow script |
 | benches/ | ngspice decks, converter.inc for the whole-converter benches, the co-simulated tester |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | crossed/ | the crossed-corner configuration of the block benches, run by `make crossed` alone |
