@@ -115,7 +115,7 @@ both (`CORNERS = slow fast`) with a hold margin of 0.1 ns. For power, every inpu
 ten clock cycles and comp, a fresh decision each cycle, once in two. OpenSTA carries these
 activities through the logic, and leakage is the library's.
 
-`signoff sim signoff/guidetrimsar.toml flow --corner tt` at commit 357fc08 gave:
+`signoff sim signoff/guidetrimsar.toml flow --corner tt` at commit 52b9b38 gave:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -126,7 +126,7 @@ activities through the logic, and leakage is the library's.
 | logic_leakage | reported | 2.41 nW at typical |
 
 The worst setup path runs from a register to the output pd_a, and the worst hold path joins the two
-stages of the reset synchroniser. The run took 4 min 51 s of wall time and 6 min 34 s of CPU on two
+stages of the reset synchroniser. The run took 4 min 28 s of wall time and 6 min 12 s of CPU on two
 cores (`NUM_CORES=2`), in 0.65 GB.
 
 ## Results
