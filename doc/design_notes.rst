@@ -493,6 +493,55 @@ names in the extracted core (xcomparator_xp and xcomparator_xn). If the layout r
 ngspice would make two new nodes that the decks' 1 Tohm shunts hold at zero, so the sine would not
 fade and the runs would be slower but no coarser.
 
+The whole check was then rerun with the fading sine (make convergence at commit 6c90372, six runs
+side by side on 8 cores, tools/convergence_table.py). The setting gives the reference's codes and
+searched code at every corner and its offsets within 0.05 mV, so the check on the extracted core
+is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, setting
+     - Codes, reference
+     - Searched code
+     - Offset, setting (mV)
+     - Offset, reference (mV)
+     - Difference (mV)
+     - Analysis s, setting
+     - Analysis s, reference
+     - Verdict
+   * - tt
+     - 78, 78, 78
+     - 78, 78, 78
+     - 31 and 31
+     - 0.625
+     - 0.575
+     - 0.050
+     - 535
+     - 3060
+     - agrees
+   * - ss_cold
+     - 78, 78, 78
+     - 78, 78, 78
+     - 31 and 31
+     - -0.025
+     - -0.025
+     - 0.000
+     - 598
+     - 3250
+     - agrees
+   * - ff_hot
+     - 77, 77, 77
+     - 77, 77, 77
+     - 29 and 29
+     - -0.475
+     - -0.525
+     - 0.050
+     - 472
+     - 2949
+     - agrees
+
 Each lever on CPU was measured on the same converge deck at tt, one thread a run. Iterations are
 ngspice's transient iterations and CPU seconds the process's own. The second row ran alone; the
 others ran side by side with about ten runs on 8 cores, which slows each a little, so the first and

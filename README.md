@@ -173,12 +173,9 @@ Every transistor row of the specification is met at every corner, and the config
 SIGNOFF OPEN because the model, the logic bench and their rows are not built yet. They stand in
 signoff/pending with the other open items. The flow bench came after that run, and its figures are
 under Sequencer flow. signoff/core.toml ends in SIGNOFF PASS. The
-whole-converter benches use an integration setting that a tighter reference confirmed on the
-schematic (doc/design_notes.rst). On the extracted core it agrees at ss_cold and ff_hot; at tt the
-search sat on a tie between codes 30 and 31 and the setting and the reference kept different codes,
-so that check is open in signoff/pending. The whole-converter figures at tt in the table above
-(trimdac, trim, override, adc and cycle) therefore come from a setting that the reference has not
-confirmed at tt on the extracted core; those at ss_cold and ff_hot come from one that it has.
+whole-converter benches use an integration setting (benches/setting.inc) that a tighter reference
+confirms on the extracted core at tt, ss_cold and ff_hot, to the code and within 0.05 mV of bisected
+offset (make convergence at commit 6c90372, doc/design_notes.rst).
 The model and the logic bench came after that run. The logic bench's rows were met in a signoff sim
 of that bench alone (see below), and the whole configuration has not been run with them yet.
 
