@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
-SCENARIOS := adc cycle trim override trimdac converge
+SCENARIOS := adc cycle trim override trimdac converge model
 COSIM := $(SCENARIOS:%=build/cosim/%.vvp)
 COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/tester.sv
 BENCH ?= adc

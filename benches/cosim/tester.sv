@@ -190,6 +190,21 @@ module tester (
         convert(-EdgeLevel, 9);
       end
 
+      // One wake-up and the eight sweep levels once each, for the model bench. With
+      // +override_code=N the wake-up skips the search and holds trim code N.
+      "model": begin
+        int forced;
+        if ($value$plusargs("override_code=%d", forced)) begin
+          override_en = 1'b1;
+          override_code = 6'(forced);
+        end
+        load_level(centre(sweep_code(0)));
+        #150 release_power_down();
+        for (int index = 0; index < 8; index++) convert(centre(sweep_code(index)), index);
+        if (override_en) note("override", override_code, 0);
+        else note("searched", trim_code, 0);
+      end
+
       // the same inputs after two wake-ups with power-down between
       "cycle": begin
         for (int wake = 0; wake < 2; wake++) begin

@@ -1,0 +1,180 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+import model_bench
+from model_bench import BenchError
+
+from test_post_converter import CASES
+
+SPAN = 0.8
+LSB = SPAN / 512
+
+
+# values that a deck echoes
+
+def test_values_once_each():
+    text = "tau_track = 5.7e-10\nnoise: something else\nc_sample = 5.3e-12\n"
+    assert model_bench.values(text, ["tau_track", "c_sample"], "deck") == {"tau_track": 5.7e-10, "c_sample": 5.3e-12}
+
+
+@pytest.mark.parametrize("text", ["c_sample = 5.3e-12\n", "tau_track = 1e-9\ntau_track = 2e-9\n", "tau_track = $&tau\n",
+                                  "tau_track = nan\n"])
+def test_values_refuses_missing_twice_or_garbled(text):
+    with pytest.raises(BenchError):
+        model_bench.values(text, ["tau_track"], "deck")
+
+
+# decks written with signoff's netlist
+
+def test_expand_drops_provided_cells_and_inlines_the_rest(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text(".subckt core a b\n.ends core\n")
+    (tmp_path / "cells" / "top.spice").write_text(".include core.spice\n.subckt top a\n.ends top\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include cells/top.spice\nv1 a 0 1\n.model x d_cosim sim_args=[\"$ROOT/a.vvp\"]\n.end\n")
+    lines = model_bench.expand(deck, {"core"}, root=Path("/project"))
+    assert ".subckt top a" in lines
+    assert not any("core" in line for line in lines)
+    assert '.model x d_cosim sim_args=["/project/a.vvp"]' in lines
+    assert ".end" not in lines
+
+
+def test_expand_refuses_a_missing_or_mixed_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include absent.spice\n")
+    with pytest.raises(BenchError):
+        model_bench.expand(deck, set())
+    (tmp_path / "mixed.spice").write_text(".subckt core a\n.ends\n.subckt other a\n.ends\n")
+    deck.write_text("* title\n.include mixed.spice\n")
+    with pytest.raises(BenchError):
+        model_bench.expand(deck, {"core"})
+
+
+# array
+
+def array_readings(attenuation=0.95, errors=None, half_step=0.6e-3):
+    errors = errors or {}
+    found = {"tau_track": 0.6e-9, "c_sample": 5e-12, "top_zero": 1e-3, "top_full": 1e-3 - attenuation * 0.8,
+             "top_calibrated": 1e-3 + attenuation * half_step}
+    for bit in range(9):
+        weight = LSB * 2 ** bit * (1 + errors.get(bit, 0))
+        found[f"top_up{bit}"] = attenuation * weight
+        found[f"top_dn{bit}"] = -attenuation * weight
+    return found
+
+
+def test_array_known_answers():
+    found = model_bench.array_parameters(array_readings(errors={3: 0.02, 7: -0.01}), SPAN)
+    assert found["attenuation"] == pytest.approx(0.95)
+    assert found["weight3"] == pytest.approx(8 * LSB * 1.02)
+    assert found["weight7"] == pytest.approx(128 * LSB * 0.99)
+    assert found["weight8"] == pytest.approx(256 * LSB)
+    assert found["half_step"] == pytest.approx(0.6e-3)
+
+
+def test_array_keeps_the_half_step_sign():
+    assert model_bench.array_parameters(array_readings(half_step=-0.6e-3), SPAN)["half_step"] == pytest.approx(-0.6e-3)
+
+
+@pytest.mark.parametrize("readings", [array_readings(errors={4: -2.0}), array_readings(errors={0: 1.0}),
+                                      array_readings(attenuation=-0.95), array_readings(attenuation=0.3)])
+def test_array_refuses_a_swapped_or_wrong_bit(readings):
+    with pytest.raises(BenchError):
+        model_bench.array_parameters(readings, SPAN)
+
+
+# core
+
+def test_offsets_from_taps_and_flips():
+    codes = numpy.arange(64)
+    taps = (codes - 31.5) * 1.2e-3
+    found, gain = model_bench.offsets(codes, taps, taps[0] * 0.98 + 0.7e-3, taps[63] * 0.98 + 0.7e-3)
+    assert gain == pytest.approx(0.98)
+    assert found["offset0"] == pytest.approx(-31.5 * 1.2e-3 * 0.98 + 0.7e-3)
+    assert found["offset40"] == pytest.approx(8.5 * 1.2e-3 * 0.98 + 0.7e-3)
+
+
+def test_offsets_refuse_falling_taps_or_a_wrong_gain():
+    codes = numpy.arange(64)
+    taps = (codes - 31.5) * 1.2e-3
+    falling = taps.copy()
+    falling[20] = falling[19]
+    with pytest.raises(BenchError):
+        model_bench.offsets(codes, falling, taps[0], taps[63])
+    with pytest.raises(BenchError):
+        model_bench.offsets(codes, taps, taps[0] * 0.5, taps[63] * 0.5)
+
+
+def test_nearest_zero_either_side():
+    offsets = {f"offset{code}": (code - 30.4) * 1e-3 for code in range(64)}
+    assert model_bench.nearest_zero(offsets) == 30
+    offsets = {f"offset{code}": (code - 30.6) * 1e-3 for code in range(64)}
+    assert model_bench.nearest_zero(offsets) == 31
+
+
+# noise
+
+def test_noise_split():
+    assert model_bench.noise_split(250.0, 150.0) == pytest.approx(200.0)
+    assert model_bench.noise_split(150.0, 150.0) == 0
+    with pytest.raises(BenchError):
+        model_bench.noise_split(150.0, 250.0)
+    with pytest.raises(BenchError):
+        model_bench.noise_split(150.0, 0.0)
+
+
+# transistor sweep
+
+def test_sweep_codes_in_level_order():
+    codes, trim = model_bench.sweep_codes((CASES / "model_sweep_ok.log").read_text(), True)
+    assert codes == [77, 172, 329, 430, 570, 704, 843, 954]
+    assert trim == 31
+
+
+@pytest.mark.parametrize("case, overridden", [("model_sweep_missing.log", True), ("model_sweep_unfinished.log", True),
+                                              ("model_sweep_ok.log", False), ("adc_ok.log", True)])
+def test_sweep_codes_refuse_a_bad_run(case, overridden):
+    with pytest.raises(BenchError):
+        model_bench.sweep_codes((CASES / case).read_text(), overridden)
+
+
+def test_sweep_levels_are_the_code_centres():
+    levels = model_bench.sweep_levels()
+    assert len(levels) == 8
+    assert levels[0] == pytest.approx((78 - 511.5) * 1.6 / 1024)
+    assert levels[-1] == pytest.approx((954 - 511.5) * 1.6 / 1024)
+
+
+# parameter file
+
+def complete():
+    parameters = {"vrefp": 1.3, "vrefn": 0.5, "temperature_k": 300.15, "tau_track": 0.6e-9, "c_sample": 5e-12,
+                  "attenuation": 0.97, "half_step": 0.6e-3, "noise_comparator": 190e-6, "noise_aux": 160e-6,
+                  "t_bias": 30e-9}
+    parameters.update({f"weight{bit}": LSB * 2 ** bit for bit in range(9)})
+    parameters.update({f"offset{code}": (code - 31.5) * 1.17e-3 for code in range(64)})
+    return parameters
+
+
+def test_parameter_file_has_every_name_once(tmp_path):
+    bench = {"corner": "tt", "vdd": 1.8, "temp": 27}
+    model_bench.write_parameters(tmp_path / "p.txt", bench, complete())
+    rows = [line.split() for line in (tmp_path / "p.txt").read_text().splitlines() if not line.startswith("#")]
+    names = [row[0] for row in rows]
+    assert len(names) == len(set(names)) == 3 + 3 + 9 + 64 + 4
+    assert {row[0]: float(row[1]) for row in rows}["offset63"] == pytest.approx(31.5 * 1.17e-3)
+
+
+@pytest.mark.parametrize("change", [{"noise_aux": None}, {"offset17": None}, {"t_bias": math.nan}])
+def test_parameter_file_refuses_a_missing_value(tmp_path, change):
+    parameters = complete()
+    for name, value in change.items():
+        if value is None:
+            del parameters[name]
+        else:
+            parameters[name] = value
+    with pytest.raises(BenchError):
+        model_bench.write_parameters(tmp_path / "p.txt", {"corner": "tt", "vdd": 1.8, "temp": 27}, parameters)

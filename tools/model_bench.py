@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+"""Command bench model: the real-number model's parameters from block simulations, and the
+transistor sweep, at the corner that signoff gives."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import LSB_VOLTS, MeasureError, figure, read_table, settle_time, sweep_inl  # noqa: E402
+from post_converter import GAIN_BAND, LEVEL_VOLTS, SWEEP_CODES, finished, records  # noqa: E402
+from post_core import flip_points, trim_step  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+SWEEP_VVP = ROOT / "build" / "cosim" / "model.vvp"
+
+PARAMETER_FILE = "model_params.txt"
+LEVEL_FILE = "sweep_levels.txt"
+CODE_FILE = "sweep_codes.txt"
+
+BITS = 9
+CODES = 64
+BOLTZMANN = 1.380649e-23
+BIAS_RELEASE = 2e-6
+BIAS_TOLERANCE = 0.02
+LEAST_BIAS_CURRENT = 1e-6
+FULL_SCALE_STEP = 0.8
+TRACK_STEP = 10e-3
+
+# Release, 2 cycles of synchroniser, 25 of start-up wait and 15 to the first data-ready, then one
+# conversion a microsecond; the search adds 36 cycles.
+RELEASE = 0.33e-6
+CYCLE = 62.5e-9
+FIRST_CODE_CYCLES = 42
+SEARCH_CYCLES = 36
+STOP_MARGIN = 50e-9
+
+# The progress lines that ngspice prints otherwise run into the tester's records.
+NGSPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+set numdgt=10
+"""
+
+
+class BenchError(Exception):
+    """A simulation failed, or a value it should have given is missing."""
+
+
+def environment():
+    names = ["DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP", "VREFP", "VREFN", "VCM"]
+    found = {}
+    for name in names:
+        value = os.environ.get(f"SIGNOFF_{name}", "")
+        if not value:
+            raise BenchError(f"SIGNOFF_{name} is not set; signoff runs this bench")
+        found[name.lower()] = value
+    for name in ("vdd", "temp", "vrefp", "vrefn", "vcm"):
+        try:
+            found[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {found[name]}") from None
+    for name in ("dir", "header", "netlist"):
+        found[name] = Path(found[name])
+        if not found[name].exists():
+            raise BenchError(f"{found[name]} is missing")
+    return found
+
+
+# decks
+
+def subcircuits(path):
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text())}
+
+
+def expand(path, provided, root=ROOT):
+    """The lines of a deck with its .include files written in place, less the files whose
+    subcircuits the signoff netlist already holds (the drawn core's schematic, for one)."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if not match:
+            if not re.match(r"(?i)^\s*\.end\s*$", line):
+                lines.append(line.replace("$ROOT", str(root)))
+            continue
+        included = (Path(path).parent / match.group(1).strip("\"'")).resolve()
+        if not included.exists():
+            raise BenchError(f"{path} includes {included}, which is missing")
+        defined = subcircuits(included)
+        if defined and defined <= provided:
+            continue
+        if defined & provided:
+            raise BenchError(f"{included} defines {sorted(defined & provided)} beside cells the netlist lacks")
+        lines.extend(expand(included, provided, root))
+    return lines
+
+
+def write_deck(template, name, bench, extra=()):
+    """A runnable copy of a deck in the run folder: its title, signoff's header and netlist, then the deck."""
+    text = expand(template, bench["provided"])
+    title, body = text[0], text[1:]
+    lines = [title, f".include {bench['header']}", f".include {bench['netlist']}", *extra, *body, ".end"]
+    deck = bench["dir"] / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run(deck, bench):
+    """Runs ngspice on one deck in the run folder: (log text, transient CPU s, process CPU s)."""
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=bench["dir"], stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log_path.read_text(errors="replace")
+    process_cpu = usage.ru_utime + usage.ru_stime
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise BenchError(f"ngspice ended with {code} on {deck.name}; see {log_path}")
+    for pattern in (r"(?m)^\s*Error\b.*$", r"(?im)^.*simulation\(s\) aborted.*$", r"(?im)^.*timestep too small.*$"):
+        trouble = re.search(pattern, text)
+        if trouble:
+            raise BenchError(f"{deck.name}: {trouble.group(0).strip()}")
+    times = [float(value) for value in re.findall(r"(?m)^Transient analysis time\s*=\s*(\S+)", text)]
+    if not times:
+        raise BenchError(f"{deck.name} printed no transient analysis time")
+    return text, times[-1], process_cpu
+
+
+def values(text, names, deck):
+    """Each named value that the deck echoed, exactly once and finite."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+        if len(matches) != 1:
+            raise BenchError(f"{deck} printed {name} {len(matches)} times, not once")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise BenchError(f"{deck} printed {name} = {matches[0]}, not a number") from None
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{deck} printed {name} = {matches[0]}")
+    return found
+
+
+# blocks
+
+def array_parameters(found, span):
+    """Attenuation, input-referred bit weights and half step from the array deck's top-plate readings."""
+    attenuation = (found["top_zero"] - found["top_full"]) / FULL_SCALE_STEP
+    if not 0.5 < attenuation <= 1:
+        raise BenchError(f"the array attenuates the input {attenuation:.3f} times, not a top-plate parasitic's")
+    parameters = {"tau_track": found["tau_track"], "c_sample": found["c_sample"], "attenuation": attenuation}
+    for bit in range(BITS):
+        weight = (found[f"top_up{bit}"] - found[f"top_dn{bit}"]) / 2 / attenuation
+        share = weight / (span / 512 * 2 ** bit)
+        if not GAIN_BAND[0] <= share <= GAIN_BAND[1]:
+            raise BenchError(f"bit pair {bit} moves {weight * 1e3:.4f} mV, {share:.3f} of nominal")
+        parameters[f"weight{bit}"] = weight
+    if not 0 < found["tau_track"] < 100e-9:
+        raise BenchError(f"the bus tracked with a time constant of {found['tau_track'] * 1e9:.3f} ns")
+    if found["c_sample"] <= 0:
+        raise BenchError("the input gave no charge to the array")
+    parameters["half_step"] = (found["top_calibrated"] - found["top_zero"]) / attenuation
+    return parameters
+
+
+def array(bench):
+    """Tracking, sampling capacitance, bit weights, attenuation and half step from the sampler and capdac."""
+    deck = write_deck(BENCHES / "model_array.sp", "array", bench)
+    text, tran, cpu = run(deck, bench)
+    names = ["tau_track", "c_sample", "top_zero", "top_full", "top_calibrated"]
+    names += [f"top_{way}{bit}" for bit in range(BITS) for way in ("up", "dn")]
+    found = values(text, names, "array")
+    return array_parameters(found, bench["vrefp"] - bench["vrefn"]), tran, cpu
+
+
+def offsets(codes, taps, first, last):
+    """offset_k of every code, with the gain from taps to flip points: the taps scaled by the flip
+    points at codes 0 and 63 and placed on the first."""
+    try:
+        _, gain = trim_step(codes, taps, first, last)
+    except MeasureError as error:
+        raise BenchError(f"core: {error}") from None
+    taps = numpy.asarray(taps, dtype=float)
+    found = first + gain * (taps - taps[0])
+    return {f"offset{code}": float(found[code]) for code in range(CODES)}, gain
+
+
+def core(bench):
+    """Taps of every code from a DC sweep of the extracted core, and its flip points at codes 0 and 63."""
+    deck = write_deck(BENCHES / "model_core.sp", "core", bench)
+    text, tran, cpu = run(deck, bench)
+    try:
+        table = read_table(bench["dir"] / "taps.txt", ["v-sweep", "taps"])
+        first, last = flip_points(text)
+    except MeasureError as error:
+        raise BenchError(f"core: {error}") from None
+    found, gain = offsets(table["v-sweep"], table["taps"], first, last)
+    return found, gain, tran, cpu
+
+
+def noise_split(total, comparator):
+    """The aux gates' own noise, from the total and the comparator's alone (any unit)."""
+    if not 0 < comparator <= total:
+        raise BenchError(f"the comparator alone gives {comparator:.3f} against {total:.3f} with the taps")
+    return math.sqrt(total ** 2 - comparator ** 2)
+
+
+def noise(bench):
+    """Comparator noise and the aux gates' own, input-referred, an estimate from .noise."""
+    deck = write_deck(BENCHES / "model_noise.sp", "noise", bench)
+    text, tran, cpu = run(deck, bench)
+    found = values(text, ["noise_total_uv", "noise_comparator_uv", "integration_ns"], "noise")
+    aux = noise_split(found["noise_total_uv"], found["noise_comparator_uv"])
+    return {"noise_comparator": found["noise_comparator_uv"] * 1e-6, "noise_aux": aux * 1e-6}, tran, cpu
+
+
+def bias_start(bench):
+    """Time for the bias current to settle within 2% after power-down is released."""
+    deck = write_deck(BENCHES / "bias.sp", "bias", bench)
+    _, tran, cpu = run(deck, bench)
+    try:
+        table = read_table(bench["dir"] / "bias_startup.txt", ["time", "released"])
+        current = abs(table["released"])
+        if current[-1] < LEAST_BIAS_CURRENT:
+            raise MeasureError(f"the bias ends at {current[-1] * 1e6:.3f} uA, so it did not start")
+        start = settle_time(table["time"], current, BIAS_RELEASE, BIAS_TOLERANCE)
+    except MeasureError as error:
+        raise BenchError(f"bias: {error}") from None
+    return {"t_bias": start}, tran, cpu
+
+
+# transistor sweep
+
+def sweep_levels():
+    """The tester's eight levels in volts, at the centres of the sweep codes in 6.25 uV steps."""
+    return [((code - 512) * 250 + 125) * LEVEL_VOLTS for code in SWEEP_CODES]
+
+
+def sweep(bench, override):
+    """Wakes sar_analog once and converts the eight levels: (codes, trim code, transient CPU s, process CPU s)."""
+    if not SWEEP_VVP.exists():
+        raise BenchError(f"{SWEEP_VVP} is missing; make cosim compiles it")
+    arguments = f'"{SWEEP_VVP}"' + (f' "+override_code={override}"' if override is not None else "")
+    stop = RELEASE + (FIRST_CODE_CYCLES + (0 if override is not None else SEARCH_CYCLES)) * CYCLE
+    stop += (len(SWEEP_CODES) - 1) * 16 * CYCLE + STOP_MARGIN
+    extra = [f".model bench d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay=4.5n",
+             f".csparam stop_time={stop:.4g}"]
+    deck = write_deck(BENCHES / "model_sweep.sp", "sweep", bench, extra)
+    text, tran, cpu = run(deck, bench)
+    codes, trim = sweep_codes(text, override is not None)
+    return codes, trim, tran, cpu
+
+
+def sweep_codes(text, overridden):
+    """The eight codes in level order and the trim code, from the tester's records."""
+    try:
+        finished(text)
+        codes = {}
+        for _, index, code in records(text, "code"):
+            if index in codes:
+                raise MeasureError(f"level {index} was converted twice")
+            codes[index] = code
+        if sorted(codes) != list(range(len(SWEEP_CODES))):
+            raise MeasureError(f"codes for levels {sorted(codes)} only")
+        ordered = [codes[index] for index in range(len(SWEEP_CODES))]
+        sweep_inl(sweep_levels(), ordered, GAIN_BAND)
+        tag = "override" if overridden else "searched"
+        trims = records(text, tag)
+        if len(trims) != 1:
+            raise MeasureError(f"the tester noted {len(trims)} {tag} codes, not one")
+    except MeasureError as error:
+        raise BenchError(f"sweep: {error}") from None
+    return ordered, trims[0][1]
+
+
+# outputs
+
+def write_parameters(path, bench, parameters):
+    order = ["vrefp", "vrefn", "temperature_k", "tau_track", "c_sample", "attenuation"]
+    order += [f"weight{bit}" for bit in range(BITS)] + [f"offset{code}" for code in range(CODES)]
+    order += ["half_step", "noise_comparator", "noise_aux", "t_bias"]
+    missing = [name for name in order if name not in parameters or not math.isfinite(parameters[name])]
+    if missing:
+        raise BenchError(f"parameters missing: {missing}")
+    lines = [f"# sar_analog at {bench['corner']} ({bench['vdd']:g} V, {bench['temp']:g} C), from tools/model_bench.py",
+             "# weights and half_step: volts at the input, positive in the sense that UP moves the comparator",
+             "# offsets: comparator input difference (top P - top N) at which the decision flips"]
+    lines += [f"{name} {parameters[name]:.6g}" for name in order]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_sweep(folder, codes, trim, override):
+    levels = sweep_levels()
+    (folder / LEVEL_FILE).write_text("".join(f"{level:.9g}\n" for level in levels))
+    how = f"trim code {trim} held by override" if override is not None else f"trim code {trim} from the search"
+    lines = [f"# eight sweep levels on transistors, {how}", "# index level_v code"]
+    lines += [f"{index} {level:.9g} {code}" for index, (level, code) in enumerate(zip(levels, codes))]
+    (folder / CODE_FILE).write_text("\n".join(lines) + "\n")
+
+
+def nearest_zero(parameters):
+    return min(range(CODES), key=lambda code: abs(parameters[f"offset{code}"]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--search", action="store_true", help="let the wake-up search the trim code")
+    arguments = parser.parse_args()
+    figures = []
+    try:
+        bench = environment()
+        bench["provided"] = subcircuits(bench["netlist"])
+        (bench["dir"] / ".spiceinit").write_text(NGSPICE_INIT)
+
+        cpu = {}
+        parameters = {"vrefp": bench["vrefp"], "vrefn": bench["vrefn"], "temperature_k": bench["temp"] + 273.15}
+        found, cpu["tran_array_s"], cpu["cpu_array_s"] = array(bench)
+        parameters.update(found)
+        found, gain, cpu["tran_core_s"], cpu["cpu_core_s"] = core(bench)
+        parameters.update(found)
+        found, cpu["tran_noise_s"], cpu["cpu_noise_s"] = noise(bench)
+        parameters.update(found)
+        found, cpu["tran_bias_s"], cpu["cpu_bias_s"] = bias_start(bench)
+        parameters.update(found)
+        write_parameters(bench["dir"] / PARAMETER_FILE, bench, parameters)
+
+        override = None if arguments.search else nearest_zero(parameters)
+        codes, trim, cpu["tran_sweep_s"], cpu["cpu_sweep_s"] = sweep(bench, override)
+        write_sweep(bench["dir"], codes, trim, override)
+
+        lsb = (bench["vrefp"] - bench["vrefn"]) / 512
+        figures += [figure("attenuation", parameters["attenuation"]),
+                    figure("weight8_lsb", parameters["weight8"] / lsb),
+                    figure("weight0_lsb", parameters["weight0"] / lsb),
+                    figure("tau_track_ns", parameters["tau_track"] * 1e9),
+                    figure("c_sample_pf", parameters["c_sample"] * 1e12),
+                    figure("ktc_uv", math.sqrt(2 * BOLTZMANN * parameters["temperature_k"] / parameters["c_sample"]) * 1e6),
+                    figure("half_step_mv", parameters["half_step"] * 1e3),
+                    figure("offset_before_mv", (parameters["offset31"] + parameters["offset32"]) / 2 * 1e3),
+                    figure("aux_gain", gain),
+                    figure("noise_uv", math.hypot(parameters["noise_comparator"], parameters["noise_aux"]) * 1e6),
+                    figure("noise_comparator_uv", parameters["noise_comparator"] * 1e6),
+                    figure("noise_aux_uv", parameters["noise_aux"] * 1e6),
+                    figure("t_bias_us", parameters["t_bias"] * 1e6),
+                    figure("trim_code", trim)]
+        figures += [figure(f"code{index}", code) for index, code in enumerate(codes)]
+        figures += [figure(name, value) for name, value in cpu.items()]
+        figures.append(figure("cpu_total_s", sum(value for name, value in cpu.items() if name.startswith("cpu_"))))
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
