@@ -31,3 +31,18 @@ def test_a_log_without_a_time_or_no_runs_fails(tmp_path):
     (tmp_path / "spec/adc/tt/run.log").write_text("no time here\n")
     with pytest.raises(MeasureError):
         bench_cpu.table(tmp_path)
+
+
+def test_a_command_bench_sums_its_own_logs(tmp_path):
+    fill(tmp_path, {("adc", "tt"): 10.0})
+    run = tmp_path / "spec" / "model" / "ff_hot"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("attenuation = 0.97\n")
+    (run / "array.log").write_text("Transient analysis time = 20.5\n")
+    (run / "sweep.log").write_text("Transient analysis time = 600\n")
+    text = bench_cpu.table(tmp_path)
+    assert "| model | 1 | ff_hot | 620 | 620 |" in text
+    assert "| all | | | | 630 |" in text
+    (run / "noise.log").write_text("no time here\n")
+    with pytest.raises(MeasureError):
+        bench_cpu.table(tmp_path)

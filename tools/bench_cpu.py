@@ -23,11 +23,22 @@ def run_seconds(log):
         raise MeasureError(f"{log}: unreadable time {found[-1]}") from None
 
 
+def command_seconds(run):
+    """A command bench's run: the sum over the ngspice logs that it wrote beside command.log."""
+    logs = [log for log in sorted(Path(run).glob("*.log")) if log.name != "command.log"]
+    if not logs:
+        raise MeasureError(f"{run} holds no ngspice log")
+    return sum(run_seconds(log) for log in logs)
+
+
 def benches(folder):
-    """{bench: [(run, seconds)]} for every run.log under folder/spec/BENCH/RUN/."""
+    """{bench: [(run, seconds)]} for every run under folder/spec/BENCH/RUN/, from its run.log or, for a
+    command bench, its own ngspice logs."""
     found = {}
     for log in sorted(Path(folder).glob("spec/*/*/run.log")):
         found.setdefault(log.parent.parent.name, []).append((log.parent.name, run_seconds(log)))
+    for log in sorted(Path(folder).glob("spec/*/*/command.log")):
+        found.setdefault(log.parent.parent.name, []).append((log.parent.name, command_seconds(log.parent)))
     if not found:
         raise MeasureError(f"no bench runs under {folder}/spec")
     return found

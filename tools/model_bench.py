@@ -295,7 +295,8 @@ def write_parameters(path, bench, parameters):
         raise BenchError(f"parameters missing: {missing}")
     lines = [f"# sar_analog at {bench['corner']} ({bench['vdd']:g} V, {bench['temp']:g} C), from tools/model_bench.py",
              "# weights and half_step: volts at the input, positive in the sense that UP moves the comparator",
-             "# offsets: comparator input difference (top P - top N) at which the decision flips"]
+             "# offsets: comparator input difference (top P - top N) at which the decision flips",
+             "# noise: an estimate from .noise, because ngspice's devices make no noise in a transient"]
     lines += [f"{name} {parameters[name]:.6g}" for name in order]
     path.write_text("\n".join(lines) + "\n")
 
