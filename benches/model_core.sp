@@ -55,7 +55,8 @@ Rtopn inn inn_source 1G
 
 * The latch resolves microvolts that the truncation-error control cannot see, so the step must
 * stay near 50 ps while it regenerates. A sine on its own capacitor for 15.6 ns after every rising
-* clock edge holds it there, and the step is free elsewhere. The sine starts and ends at zero.
+* clock edge holds it there, and the sine starts and ends at zero. Elsewhere the step is held under
+* 0.25 ns, because with 1 ns the flip point at code 0 came out 0.47 mV low at ff_hot.
 bstep_hold step_hold 0 v=((time - 2n) - floor((time - 2n)/{period})*{period} < {period/4}) ? sin(6.283185307*(time - 2n)/{period/160}) : 0
 cstep_hold step_hold 0 1p
 
@@ -105,7 +106,7 @@ foreach code 0 63
     let minus = $common - $trial / 2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 50p 82n 0 1n
+    tran 50p 82n 0 0.25n
     meas tran decision find v(comp) at=81n
     let decided = decision gt $half_supply
     set decided = "$&decided"
