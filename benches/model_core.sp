@@ -1,4 +1,4 @@
-* model bench: every code's tap and the flip points at codes 0 and 63 of the extracted core
+* model bench: every code's tap and the flip points at codes 0, 31 and 63 of the extracted core
 
 .include ../cells/core.spice
 
@@ -78,30 +78,36 @@ wrdata taps.txt taps
 let half_supply = v(vdd_source)[0] / 2
 let common = v(inp_source)[0]
 let first_tap = taps[0]
+let middle_tap = taps[31]
 let last_tap = taps[63]
 set half_supply = "$&half_supply"
 set common = "$&common"
 set tap0 = "$&first_tap"
+set tap31 = "$&middle_tap"
 set tap63 = "$&last_tap"
 option reltol=1e-3 vntol=1e-6 noinit
 
-* Flip point at each end code: the input difference at which the second decision changes.
-* A bisection in 6 mV either side of the tap ends 0.09 mV wide after nine runs.
-foreach code 0 63
+* Flip point at both end codes and one in the middle: the input difference at which the second
+* decision changes. A bisection in 4 mV either side of the tap ends 0.125 mV wide after eight runs.
+foreach code 0 31 63
   alter vcode dc = $code
   if $code = 0
-    let lower = $tap0 - 6e-3
-  else
-    let lower = $tap63 - 6e-3
+    let lower = $tap0 - 4e-3
   end
-  let upper = lower + 12e-3
+  if $code = 31
+    let lower = $tap31 - 4e-3
+  end
+  if $code = 63
+    let lower = $tap63 - 4e-3
+  end
+  let upper = lower + 8e-3
   set low = "$&lower"
   set high = "$&upper"
   set trial = "$&lower"
   set first = -1
   set checked = 0
   set bracketed = 1
-  repeat 9
+  repeat 8
     let plus = $common + $trial / 2
     let minus = $common - $trial / 2
     alter vinp dc = $&plus
@@ -118,7 +124,7 @@ foreach code 0 63
         set checked = 1
         if $decided = $first
           set bracketed = 0
-          echo "Error: the flip point at code $code lies more than 6 mV from its tap"
+          echo "Error: the flip point at code $code lies more than 4 mV from its tap"
           break
         end
       else

@@ -91,21 +91,29 @@ def test_array_refuses_a_swapped_or_wrong_bit(readings):
 def test_offsets_from_taps_and_flips():
     codes = numpy.arange(64)
     taps = (codes - 31.5) * 1.2e-3
-    found, gain = model_bench.offsets(codes, taps, taps[0] * 0.98 + 0.7e-3, taps[63] * 0.98 + 0.7e-3)
-    assert gain == pytest.approx(0.98)
-    assert found["offset0"] == pytest.approx(-31.5 * 1.2e-3 * 0.98 + 0.7e-3)
-    assert found["offset40"] == pytest.approx(8.5 * 1.2e-3 * 0.98 + 0.7e-3)
+    flips = {0: taps[0] * 0.98 + 0.7e-3, 31: taps[31] * 0.98 + 0.4e-3, 63: taps[63] * 0.98 + 0.7e-3}
+    found, gains = model_bench.offsets(codes, taps, flips)
+    assert gains[0] == pytest.approx(0.98 - 0.3e-3 / (31 * 1.2e-3))
+    assert gains[1] == pytest.approx(0.98 + 0.3e-3 / (32 * 1.2e-3))
+    assert found["offset0"] == pytest.approx(flips[0])
+    assert found["offset31"] == pytest.approx(flips[31])
+    assert found["offset63"] == pytest.approx(flips[63])
+    assert found["offset40"] == pytest.approx(flips[31] + gains[1] * 9 * 1.2e-3)
+    assert found["offset10"] == pytest.approx(flips[0] + gains[0] * 10 * 1.2e-3)
 
 
-def test_offsets_refuse_falling_taps_or_a_wrong_gain():
+def test_offsets_refuse_falling_taps_a_wrong_gain_or_a_missing_end():
     codes = numpy.arange(64)
     taps = (codes - 31.5) * 1.2e-3
+    flips = {0: taps[0], 31: taps[31], 63: taps[63]}
     falling = taps.copy()
     falling[20] = falling[19]
     with pytest.raises(BenchError):
-        model_bench.offsets(codes, falling, taps[0], taps[63])
+        model_bench.offsets(codes, falling, flips)
     with pytest.raises(BenchError):
-        model_bench.offsets(codes, taps, taps[0] * 0.5, taps[63] * 0.5)
+        model_bench.offsets(codes, taps, {0: taps[0], 31: taps[31] + 5e-3, 63: taps[63]})
+    with pytest.raises(BenchError):
+        model_bench.offsets(codes, taps, {0: taps[0], 31: taps[31]})
 
 
 def test_nearest_zero_either_side():

@@ -15,7 +15,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import LSB_VOLTS, MeasureError, figure, read_table, settle_time, sweep_inl  # noqa: E402
 from post_converter import GAIN_BAND, LEVEL_VOLTS, SWEEP_CODES, finished, records  # noqa: E402
-from post_core import flip_points, trim_step  # noqa: E402
+from post_core import trim_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -28,6 +28,7 @@ CODE_FILE = "sweep_codes.txt"
 
 BITS = 9
 CODES = 64
+FLIP_CODES = (0, 31, 63)
 BOLTZMANN = 1.380649e-23
 BIAS_RELEASE = 2e-6
 BIAS_TOLERANCE = 0.02
@@ -184,29 +185,40 @@ def array(bench):
     return array_parameters(found, bench["vrefp"] - bench["vrefn"]), tran, cpu
 
 
-def offsets(codes, taps, first, last):
-    """offset_k of every code, with the gain from taps to flip points: the taps scaled by the flip
-    points at codes 0 and 63 and placed on the first."""
+def offsets(codes, taps, flips):
+    """offset_k of every code from the taps, scaled and placed by the flip points (volts, by code)
+    piecewise between the bisected codes, with the gain of each piece."""
+    ends = sorted(flips)
+    if ends[0] != 0 or ends[-1] != CODES - 1:
+        raise BenchError(f"flip points at codes {ends}, which leave the ends out")
     try:
-        _, gain = trim_step(codes, taps, first, last)
+        trim_step(codes, taps, flips[ends[0]], flips[ends[-1]])
     except MeasureError as error:
         raise BenchError(f"core: {error}") from None
     taps = numpy.asarray(taps, dtype=float)
-    found = first + gain * (taps - taps[0])
-    return {f"offset{code}": float(found[code]) for code in range(CODES)}, gain
+    found, gains = {}, []
+    for low, high in zip(ends, ends[1:]):
+        gain = (flips[high] - flips[low]) / (taps[high] - taps[low])
+        if not GAIN_BAND[0] <= gain <= GAIN_BAND[1]:
+            raise BenchError(f"from code {low} to {high} the flip point moves {gain:.3f} times the taps")
+        gains.append(gain)
+        for code in range(low, high + 1):
+            found[f"offset{code}"] = float(flips[low] + gain * (taps[code] - taps[low]))
+    return found, gains
 
 
 def core(bench):
-    """Taps of every code from a DC sweep of the extracted core, and its flip points at codes 0 and 63."""
+    """Taps of every code from a DC sweep of the extracted core, and its flip points at codes 0, 31 and 63."""
     deck = write_deck(BENCHES / "model_core.sp", "core", bench)
     text, tran, cpu = run(deck, bench)
     try:
         table = read_table(bench["dir"] / "taps.txt", ["v-sweep", "taps"])
-        first, last = flip_points(text)
     except MeasureError as error:
         raise BenchError(f"core: {error}") from None
-    found, gain = offsets(table["v-sweep"], table["taps"], first, last)
-    return found, gain, tran, cpu
+    bisected = values(text, [f"flip_mv_code{code}" for code in FLIP_CODES], "core")
+    flips = {code: bisected[f"flip_mv_code{code}"] * 1e-3 for code in FLIP_CODES}
+    found, gains = offsets(table["v-sweep"], table["taps"], flips)
+    return found, gains, tran, cpu
 
 
 def noise_split(total, comparator):
@@ -328,7 +340,7 @@ def main():
         parameters = {"vrefp": bench["vrefp"], "vrefn": bench["vrefn"], "temperature_k": bench["temp"] + 273.15}
         found, cpu["tran_array_s"], cpu["cpu_array_s"] = array(bench)
         parameters.update(found)
-        found, gain, cpu["tran_core_s"], cpu["cpu_core_s"] = core(bench)
+        found, gains, cpu["tran_core_s"], cpu["cpu_core_s"] = core(bench)
         parameters.update(found)
         found, cpu["tran_noise_s"], cpu["cpu_noise_s"] = noise(bench)
         parameters.update(found)
@@ -349,7 +361,8 @@ def main():
                     figure("ktc_uv", math.sqrt(2 * BOLTZMANN * parameters["temperature_k"] / parameters["c_sample"]) * 1e6),
                     figure("half_step_mv", parameters["half_step"] * 1e3),
                     figure("offset_before_mv", (parameters["offset31"] + parameters["offset32"]) / 2 * 1e3),
-                    figure("aux_gain", gain),
+                    figure("aux_gain_low", gains[0]),
+                    figure("aux_gain_high", gains[1]),
                     figure("noise_uv", math.hypot(parameters["noise_comparator"], parameters["noise_aux"]) * 1e6),
                     figure("noise_comparator_uv", parameters["noise_comparator"] * 1e6),
                     figure("noise_aux_uv", parameters["noise_aux"] * 1e6),
