@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 import model_bench
+from code_figures import parse_codes
 from model_bench import BenchError
 
 from test_post_converter import CASES
@@ -186,3 +187,12 @@ def test_parameter_file_refuses_a_missing_value(tmp_path, change):
             parameters[name] = value
     with pytest.raises(BenchError):
         model_bench.write_parameters(tmp_path / "p.txt", {"corner": "tt", "vdd": 1.8, "temp": 27}, parameters)
+
+
+def test_sweep_files_read_back(tmp_path):
+    codes = [78, 173, 330, 430, 570, 705, 844, 955]
+    model_bench.write_sweep(tmp_path, codes, 31, 31)
+    assert parse_codes((tmp_path / "sweep_codes.txt").read_text()) == codes
+    assert "trim 31 held" in (tmp_path / "sweep_codes.txt").read_text().splitlines()
+    levels = [float(line) for line in (tmp_path / "sweep_levels.txt").read_text().splitlines()]
+    assert levels == pytest.approx(model_bench.sweep_levels())

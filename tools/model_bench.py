@@ -13,20 +13,19 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import LSB_VOLTS, MeasureError, figure, read_table, settle_time, sweep_inl  # noqa: E402
+from measure import MeasureError, figure, read_table, settle_time, sweep_inl  # noqa: E402
 from post_converter import GAIN_BAND, LEVEL_VOLTS, SWEEP_CODES, finished, records  # noqa: E402
 from post_core import trim_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-CELLS = ROOT / "cells"
 SWEEP_VVP = ROOT / "build" / "cosim" / "model.vvp"
 
 PARAMETER_FILE = "model_params.txt"
 LEVEL_FILE = "sweep_levels.txt"
 CODE_FILE = "sweep_codes.txt"
 
-BITS = 9
+PAIRS = 9
 CODES = 64
 FLIP_CODES = (0, 31, 63)
 BOLTZMANN = 1.380649e-23
@@ -34,7 +33,6 @@ BIAS_RELEASE = 2e-6
 BIAS_TOLERANCE = 0.02
 LEAST_BIAS_CURRENT = 1e-6
 FULL_SCALE_STEP = 0.8
-TRACK_STEP = 10e-3
 
 # Release, 2 cycles of synchroniser, 25 of start-up wait and 15 to the first data-ready, then one
 # conversion a microsecond; the search adds 36 cycles.
@@ -161,7 +159,7 @@ def array_parameters(found, span):
     if not 0.5 < attenuation <= 1:
         raise BenchError(f"the array attenuates the input {attenuation:.3f} times, not a top-plate parasitic's")
     parameters = {"tau_track": found["tau_track"], "c_sample": found["c_sample"], "attenuation": attenuation}
-    for bit in range(BITS):
+    for bit in range(PAIRS):
         weight = (found[f"top_up{bit}"] - found[f"top_dn{bit}"]) / 2 / attenuation
         share = weight / (span / 512 * 2 ** bit)
         if not GAIN_BAND[0] <= share <= GAIN_BAND[1]:
@@ -180,7 +178,7 @@ def array(bench):
     deck = write_deck(BENCHES / "model_array.sp", "array", bench)
     text, tran, cpu = run(deck, bench)
     names = ["tau_track", "c_sample", "top_zero", "top_full", "top_calibrated"]
-    names += [f"top_{way}{bit}" for bit in range(BITS) for way in ("up", "dn")]
+    names += [f"top_{way}{bit}" for bit in range(PAIRS) for way in ("up", "dn")]
     found = values(text, names, "array")
     return array_parameters(found, bench["vrefp"] - bench["vrefn"]), tran, cpu
 
@@ -300,7 +298,7 @@ def sweep_codes(text, overridden):
 
 def write_parameters(path, bench, parameters):
     order = ["vrefp", "vrefn", "temperature_k", "tau_track", "c_sample", "attenuation"]
-    order += [f"weight{bit}" for bit in range(BITS)] + [f"offset{code}" for code in range(CODES)]
+    order += [f"weight{bit}" for bit in range(PAIRS)] + [f"offset{code}" for code in range(CODES)]
     order += ["half_step", "noise_comparator", "noise_aux", "t_bias"]
     missing = [name for name in order if name not in parameters or not math.isfinite(parameters[name])]
     if missing:
@@ -314,11 +312,11 @@ def write_parameters(path, bench, parameters):
 
 
 def write_sweep(folder, codes, trim, override):
+    """The levels one a line, and the transistor codes as the model's run prints its own."""
     levels = sweep_levels()
     (folder / LEVEL_FILE).write_text("".join(f"{level:.9g}\n" for level in levels))
-    how = f"trim code {trim} held by override" if override is not None else f"trim code {trim} from the search"
-    lines = [f"# eight sweep levels on transistors, {how}", "# index level_v code"]
-    lines += [f"{index} {level:.9g} {code}" for index, (level, code) in enumerate(zip(levels, codes))]
+    lines = [f"# eight sweep levels of {LEVEL_FILE} on transistors", f"trim {trim} {'held' if override is not None else 'searched'}"]
+    lines += [f"code {index} {code}" for index, code in enumerate(codes)]
     (folder / CODE_FILE).write_text("\n".join(lines) + "\n")
 
 
