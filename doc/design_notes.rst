@@ -585,3 +585,85 @@ comparator bench grew from 462 to 1,015 s over its three runs, but signoff start
 converter's runs, so it fills cores that the adc and cycle runs leave idle at the end. The other
 benches took a little less than in the run of 76f68a5, so part of the difference is the load of the
 machine rather than the change.
+
+Model bench
+-----------
+
+The model bench (README, Model bench) takes offset_k from the extracted core alone, as the core
+bench does, because reading every tap inside the whole converter, as the trimdac bench does, costs
+about 850 CPU seconds a corner. The core bench holds the step at 50 ps through every run and takes
+about 250 s a corner for the flip points at codes 0 and 63. The model bench holds the step near
+50 ps for 15.6 ns after each rising clock edge with a sine on its own capacitor, as
+benches/setting.inc does for the converter, and caps it elsewhere. A cap of 1 ns put the flip point
+at code 0 0.47 mV low at ff_hot, and a second window after the falling clock edge moved both flip
+points further from the 50 ps figures, so the bench caps the step at 0.25 ns. The flip points at
+codes 0 and 63 (mV), with nine runs in 6 mV either side of each tap, so one step of the bisection is
+0.094 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_cold
+     - ff_hot
+     - Analysis s at ff_hot
+   * - 50 ps throughout (benches/core.sp)
+     - -35.801, 37.208
+     - -35.589, 36.527
+     - -34.298, 38.704
+     - 242
+   * - 50 ps windows, 1 ns elsewhere
+     - -35.708, 37.301
+     - -35.495, 36.527
+     - -34.767, 38.704
+     - 26
+   * - 50 ps windows and one after the falling edge, 1 ns elsewhere
+     -
+     -
+     - -34.954, 38.423
+     - 33
+   * - 50 ps windows, 0.25 ns elsewhere
+     - -35.708, 37.301
+     - -35.589, 36.527
+     - -34.204, 38.798
+     - 58
+
+Every run in the table was made on the netlist that signoff sim of the model bench gave at that
+corner, with the decks of commits a497574 to 59a8fc4 run one at a time from a scratch script. The
+bench itself now bisects codes 0, 31 and 63 in 4 mV either side of the tap with eight runs each
+(0.125 mV), and scales the taps piecewise between them, because the flip point at code 31 lies
+below the line through the end points, by 0.07 mV at tt, 0.02 mV at ss_cold and 0.20 mV at ff_hot.
+
+The transistor sweep holds the trim code by override rather than searching it. With its search the
+wake-up chose the code whose offset_k lies nearest zero at ss_cold (31), but one code below it at tt
+(30 against 31, where the tighter reference of the convergence check chose 31) and at ff_hot (29
+against 30). The model,
+given offset_k from the core alone, searches the code nearest zero, so a searched sweep would differ
+from it by a whole trim step (0.75 LSB) before any other error. Held codes put the model and the
+transistors on the same code, and a trial of model/sar_analog_model.sv and model/model_run.sv from
+the main tree at commit 0a2e19c (compiled outside the project, three seeds) on the parameter files
+of the runs below searched codes 31, 31 and 30 and read the transistors' codes within 1 LSB at every
+corner (0 at ss_cold). The hold also saves about a quarter of the sweep's CPU, because the search's
+36 cycles (2.25 us) fire the comparator on five of every six:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held: code, codes, CPU s
+     - Searched: code, codes, CPU s
+   * - tt
+     - 31, 78 173 330 430 570 705 844 955, 508
+     - 30, 77 172 329 430 570 704 843 954, 668
+   * - ss_cold
+     - 31, 78 173 330 430 570 704 843 954, 492
+     - 31, 78 173 330 430 570 704 843 954, 646
+   * - ff_hot
+     - 30, 78 173 330 430 571 705 844 955, 535
+     - 29, 77 172 329 430 570 704 843 954, 704
+
+The held runs are those of the CPU table in the README (commit a549a23). The searched runs ran the
+same sweep deck from a scratch script, at tt and ff_hot beside six other simulations, which inflated
+their CPU (the held sweep at tt took 556 s in such a run against 508 s here), and at ss_cold beside
+the held run alone.

@@ -200,6 +200,82 @@ The drawn core's configuration (DRC, LVS, extraction, the core bench at three co
 ran beside it on two cores. `make signoff` prints this table from the run's logs with
 tools/bench_cpu.py.
 
+## Model bench
+
+The model bench gives the real-number model of sar_analog its parameters at each corner and converts
+the eight sweep levels on transistors, so that the model can be held to the same codes. It is the
+command bench `model`, tools/model_bench.py, which signoff runs once a corner with the sampler,
+capdac, bias and the drawn core's extracted netlist. The script writes each of its decks into the run
+folder behind signoff's header and netlist, runs them one after another on one thread, and exits
+with 1 when ngspice reports an error or a value is missing, unbracketed or outside its band. Its run
+folder is `OUT/spec/model/CORNER/` (build/signoff/guidetrimsar/spec/model/tt/ in a whole run, or
+build/sim/model_tt/spec/model/tt/ after `signoff sim ... model --corner tt --out build/sim/model_tt`),
+and it holds three files for the model:
+
+| File | Contents |
+|---|---|
+| model_params.txt | the model's parameters, one `name value` a line in SI units, with `#` comments |
+| sweep_levels.txt | the eight sweep levels in volts, one a line, as +model_levels takes them |
+| sweep_codes.txt | the trim code (`trim 31 held`) and each level's code on transistors (`code 0 78`), as the model's run prints its own |
+
+| Parameter | Deck | How it is found |
+|---|---|---|
+| vrefp, vrefn, temperature_k | | from the corner |
+| tau_track | benches/model_array.sp | a 20 mV differential step at VCM while tracking, through the bench's 100 ohm a side: time for the bus to reach 63% of it |
+| c_sample | model_array.sp | charge that one input gives in that step, per volt |
+| attenuation | model_array.sp | top-plate difference of a +0.8 V sample against a 0 V sample, per volt |
+| weight0 to weight8 | model_array.sp | after the 0 V sample each pair's UP, then its DN, for 60 ns, read after 55 ns: half the difference of the two moves, over the attenuation |
+| half_step | model_array.sp | a calibration sample against the 0 V sample, over the attenuation, as in the sampler bench |
+| offset0 to offset63 | benches/model_core.sp | the extracted core with 4.3 pF at each input, as in the core bench: every tap from a DC sweep with the clock low, and the flip points at codes 0, 31 and 63 bisected to 0.125 mV, with the taps scaled between them |
+| noise_comparator, noise_aux | benches/model_noise.sp | .noise of the comparator schematic with its aux network, as in the comparator_noise bench, once with every source and once with the 40 kohm tap resistors silent; noise_aux is the difference in quadrature |
+| t_bias | benches/bias.sp | the bias bench: the tail current within 2% after power-down is released |
+
+Weights and half_step are positive in the sense that UP moves the comparator's input, and offset_k
+is the comparator input difference (top P minus top N) at which the decision flips. The noise figures
+are estimates from .noise, because ngspice's devices make no noise in a transient. c_sample includes
+the bus and the bottom plates' parasitics, so it is somewhat larger than the capacitance that sets
+kT/C. The flip points use a step held near 50 ps for 15.6 ns after each rising clock edge and under
+0.25 ns elsewhere, so a run of the bisection takes about a quarter of the core bench's
+(doc/design_notes.rst, Model bench).
+
+The transistor sweep (benches/model_sweep.sp, tester scenario `model`) wakes sar_analog once and
+converts each of the adc bench's eight levels once. The wake-up skips the search: the tester sets
+override_en with the code whose offset_k lies nearest zero (+override_code=N on the vvp), and the model
+must be given the same code from sweep_codes.txt. `tools/model_bench.py --search` lets the wake-up
+search instead.
+
+tools/code_figures.py holds the figures that the bench will print once the model runs in it: the
+largest code error between two runs of the same levels, the SNDR of a coherent sine, and the DNL and
+INL of a full ramp by the code histogram.
+
+The figures below are from `signoff sim signoff/guidetrimsar.toml model` at each corner with the
+bench of commit a549a23, one or two runs at a time on the shared 8-core machine.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tau_track | 0.573 ns | 1.070 ns | 0.481 ns |
+| c_sample | 5.34 pF | 6.17 pF | 4.56 pF |
+| attenuation | 0.9767 | 0.9806 | 0.9716 |
+| weight8, weight0 | 255.99, 1.0000 LSB | 255.96, 1.0009 LSB | 255.97, 0.9992 LSB |
+| half_step | 0.611 mV | 0.646 mV | 0.574 mV |
+| offset0, offset31, offset63 | -35.755, 0.099, 37.255 mV | -35.605, -0.150, 36.480 mV | -34.251, 1.474, 38.751 mV |
+| noise_comparator, noise_aux | 189, 159 uV | 145, 144 uV | 270, 181 uV |
+| t_bias | 0.030 us | 0.067 us | 0.053 us |
+| held trim code | 31 | 31 | 30 |
+| codes of the eight levels | 78 173 330 430 570 705 844 955 | 78 173 330 430 570 704 843 954 | 78 173 330 430 571 705 844 955 |
+
+The bench prints each part's CPU, as the process's own CPU seconds (tran_*_s holds ngspice's
+transient analysis time beside it). The sweep takes five sixths of it:
+
+| Part | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| array | 18 | 20 | 18 |
+| core | 71 | 94 | 63 |
+| noise | 3 | 3 | 2 |
+| bias | 2 | 2 | 2 |
+| sweep | 508 | 492 | 535 |
+| all | 602 | 611 | 620 |
+
 ## Files
 
 | Folder | Contents |
