@@ -276,6 +276,10 @@ transient analysis time beside it). The sweep takes five sixths of it:
 | sweep | 508 | 492 | 535 |
 | all | 602 | 611 | 620 |
 
+A rerun at tt with commit f81c418, while the machine carried more of other work, gave the same
+parameters and codes in 674 s, 545 s of them in the sweep, so the load moves these figures by about a
+tenth.
+
 ## Files
 
 | Folder | Contents |
