@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
-SCENARIOS := adc cycle trim override trimdac converge
+SCENARIOS := adc cycle trim override trimdac converge model
 COSIM := $(SCENARIOS:%=build/cosim/%.vvp)
 COSIM_SOURCES := rtl/sar_sequencer.sv benches/cosim/bench_top.sv benches/cosim/tester.sv
 BENCH ?= adc
@@ -18,7 +18,7 @@ CROSSED_RUNS = $(foreach bench,$(CROSSED_LONGEST_FIRST),$(foreach corner,$(CROSS
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim flow test rtl-test logic datasheet tables levels convergence crossed crossed-runs clean
+.PHONY: all venv cosim layout picture signoff $(SIGNOFF_RUNS) sim flow test rtl-test logic model datasheet tables levels convergence crossed crossed-runs clean
 
 all: venv cosim
 
@@ -81,6 +81,15 @@ rtl-test:
 logic:
 	rm -rf build/logic
 	SIGNOFF_DIR=build/logic sh tb/logic.sh
+
+# The model bench at every corner, side by side, outside CI: about 600 CPU s a corner.
+model: venv cosim layout
+	@mkdir -p build/model
+	@for corner in tt ss_cold ff_hot; do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/model/model.toml model --corner $$corner \
+	    --out build/model/$$corner -j 1 > build/model/$$corner.log 2>&1 & \
+	done; wait; status=0; for corner in tt ss_cold ff_hot; do \
+	  grep -h "^model \|^row " build/model/$$corner.log || status=1; done; exit $$status
 
 # The datasheet's results table and plots, from a whole signoff run of the converter (RUN names it,
 # for example RUN='the CI run of commit 1234abc') and a trace of the sequencer round the model.

@@ -17,6 +17,8 @@ module model_run;
   logic [8:0] up, dn;
   logic [5:0] trim, trim_code;
   logic [9:0] dout;
+  logic override_en = 1'b0;
+  logic [5:0] override_code = 6'd0;
   real vinp = 0.0;
   real vinn = 0.0;
 
@@ -24,8 +26,8 @@ module model_run;
       .clk,
       .rst_n,
       .pd,
-      .override_en(1'b0),
-      .override_code(6'd0),
+      .override_en,
+      .override_code,
       .compare_en(1'b0),
       .comp,
       .pd_a,
@@ -125,9 +127,16 @@ module model_run;
     end
 
   string levels_file;
+  int override_value;
 
   initial begin
     if ($value$plusargs("model_levels=%s", levels_file)) read_levels(levels_file);
+    // +model_override=K holds trim code K through the wake-up, as the transistor sweep does
+    if ($value$plusargs("model_override=%d", override_value)) begin
+      if (override_value < 0 || override_value > 63) $fatal(1, "model_run: +model_override needs a code from 0 to 63");
+      override_en = 1'b1;
+      override_code = 6'(override_value);
+    end
     if ($value$plusargs("model_trace=%d", trace_cycles) && trace_cycles < 0)
       $fatal(1, "model_run: +model_trace needs a count of cycles");
     if ($value$plusargs("model_sine=%d", sine_points)) begin
@@ -152,7 +161,7 @@ module model_run;
       #1;
     end
     if (!drdy) $fatal(1, "model_run: no data-ready within 200 cycles of wake-up");
-    $display("trim %0d", trim_code);
+    $display("trim %0d", override_en ? override_code : trim_code);
 
     foreach (levels[i]) begin
       if (i > 0) begin
