@@ -343,10 +343,13 @@ logic_bench was missed. Its [[fault]] entry has not been run by `signoff run` ye
 
 ## Model bench
 
-The model bench gives the real-number model of sar_analog its parameters at each corner and converts
-the eight sweep levels on transistors, so that the model can be held to the same codes. It is the
-command bench `model`, tools/model_bench.py, which signoff runs once a corner with the sampler,
-capdac, bias and the drawn core's extracted netlist. The script writes each of its decks into the run
+The model bench gives the real-number model of sar_analog its parameters at each corner, converts
+the eight sweep levels on transistors, and runs the model on the same levels and on a coherent sine,
+so that the model is held to the transistors' codes. It is the command bench `model`,
+tools/model_bench.py, which signoff runs once a corner with the sampler, capdac, bias and the drawn
+core's extracted netlist. Its three corners take about 1,700 CPU seconds, which CI's budget does not
+hold yet, so it stands in its own configuration (benches/model/model.toml) and `make model` runs it at
+the three corners side by side; its rows stay in signoff/pending until it joins CI. The script writes each of its decks into the run
 folder behind signoff's header and netlist, runs them one after another on one thread, and exits
 with 1 when ngspice reports an error or a value is missing, unbracketed or outside its band. Its run
 folder is `OUT/spec/model/CORNER/` (build/signoff/guidetrimsar/spec/model/tt/ in a whole run, or
@@ -385,9 +388,11 @@ override_en with the code whose offset_k lies nearest zero (+override_code=N on 
 must be given the same code from sweep_codes.txt. `tools/model_bench.py --search` lets the wake-up
 search instead.
 
-tools/code_figures.py holds the figures that the bench will print once the model runs in it: the
-largest code error between two runs of the same levels, the SNDR of a coherent sine, and the DNL and
-INL of a full ramp by the code histogram.
+The model then runs round the real sequencer in Icarus (model/model_run.sv) with the corner's
+parameter file, the transistors' trim code held by +model_override, seed 1, the eight levels and a
+4096-point coherent sine of 2047 cycles at 0.75 V peak. tools/code_figures.py gives max_error_lsb, the
+largest code difference from the transistors over the eight levels, and sndr_db, the SNDR of the sine
+against every other bin but DC; it also holds the DNL and INL of a full ramp by the code histogram.
 
 The figures below are from `signoff sim signoff/guidetrimsar.toml model` at each corner with the
 bench of commit a549a23, one or two runs at a time on the shared 8-core machine.
@@ -420,6 +425,20 @@ transient analysis time beside it). The sweep takes five sixths of it:
 A rerun at tt with commit f81c418, while the machine carried more of other work, gave the same
 parameters and codes in 674 s, 545 s of them in the sweep, so the load moves these figures by about a
 tenth.
+
+`make model` at commit 95b5b63 (the three corners side by side, with the whole-converter setting of
+benches/setting.inc) gave these figures, in 673, 761 and 622 CPU s:
+
+| Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| max_error_lsb | model_match, at most 1 LSB | 1 | 0 | 1 |
+| sndr_db | model_sndr (stretch), at least 57 dB | 60.1 | 60.5 | 59.5 |
+| held trim code | | 31 | 31 | 30 |
+
+At tt and ff_hot the transistors read the three upper levels one code above the model (705, 844 and
+955 against 704, 843 and 954), so the row is met with no margin there. The adc bench's sweep has a fitted slope 0.14% above
+nominal at tt (CI run of 5fd381a) and at ff_hot (signoff sim of adc at 6c90372), which the model's
+weights, taken from static steps of the array, do not show.
 
 ## Files
 
