@@ -437,7 +437,7 @@ benches/setting.inc) gave these figures, in 673, 761 and 622 CPU s:
 
 At tt and ff_hot the transistors read the three upper levels one code above the model (705, 844 and
 955 against 704, 843 and 954), so the row is met with no margin there. The adc bench's sweep has a fitted slope 0.14% above
-nominal at tt (CI run of 5fd381a) and at ff_hot (signoff sim of adc at 6c90372), which the model's
+nominal at tt (CI run of 5fd381a) and at ff_hot (signoff sim of adc at commit 0a2e19c), which the model's
 weights, taken from static steps of the array, do not show.
 
 ## Files
