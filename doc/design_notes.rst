@@ -756,3 +756,28 @@ The held runs are those of the CPU table in the README (commit a549a23). The sea
 same sweep deck from a scratch script, at tt and ff_hot beside six other simulations, which inflated
 their CPU (the held sweep at tt took 556 s in such a run against 508 s here), and at ss_cold beside
 the held run alone.
+
+CI time with the fading hold
+----------------------------
+
+The CI run of commit 9bbecc6 (the fading hold at every corner, with the logic and flow benches)
+took 47 min 39 s on 8 cores, over the 45-minute budget, with 19,633 s of transient analysis time
+against 17,559 s in the run of 5fd381a. Part of the difference is load rather than work: the
+comparator bench, whose deck had not changed, took 424 s at tt in that run and 312 s in a signoff sim
+alone. The rest came from ss_cold and from the order of the runs. The adc runs start only after the
+24 trim runs and the override runs, at 25 minutes, and the one at ss_cold (1,244 s) ended the spec
+check, with six cores idle for its last four minutes.
+
+At ss_cold the fading hold costs more than the old hold, because the latch decides last there and
+the fine step lasts until it has. On the converge deck at ss_cold, side by side, the 1.25 ns sine
+through the whole window took 509 s and the fading 0.625 ns sine 590 s, with the same codes, searched
+code (31) and offset (-0.025 mV), which are the reference's at that corner in make convergence at
+commit 6c90372 and at commit 0dbd002 (signoff sim of converge at ss_cold with the settings of commits
+2fa198b and 7937be9). The benches now use the 1.25 ns sine below 0 C and the fading sine above,
+chosen in the hold's source from the circuit temperature, so each corner runs a form that the
+reference has confirmed there: the fading sine at tt and ff_hot (make convergence at 6c90372) and the
+1.25 ns sine at ss_cold.
+The converge deck with the combined setting (signoff sim at ss_cold and tt side by side, with the
+setting.inc of commit 4e0f1d2's parent changed in a scratch copy) gave 78, 78, 78 with code 31 and
+-0.025 mV at ss_cold in 547 s, and 78, 78, 78 with code 31 and +0.625 mV at tt in 524 s, the same as
+the two forms alone.

@@ -175,7 +175,9 @@ signoff/pending with the other open items. The flow bench came after that run, a
 under Sequencer flow. signoff/core.toml ends in SIGNOFF PASS. The
 whole-converter benches use an integration setting (benches/setting.inc) that a tighter reference
 confirms on the extracted core at tt, ss_cold and ff_hot, to the code and within 0.05 mV of bisected
-offset (make convergence at commit 6c90372, doc/design_notes.rst).
+offset: a fine step that fades once the latch has decided at tt and ff_hot (make convergence at
+commit 6c90372), and a coarser one through the whole window at ss_cold, where it costs less
+(doc/design_notes.rst).
 The model and the logic bench came after that run. The logic bench's rows were met in a signoff sim
 of that bench alone (see below), and the whole configuration has not been run with them yet.
 
