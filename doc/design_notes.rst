@@ -777,7 +777,7 @@ commit 6c90372 and at commit 0dbd002 (signoff sim of converge at ss_cold with th
 chosen in the hold's source from the circuit temperature, so each corner runs a form that the
 reference has confirmed there: the fading sine at tt and ff_hot (make convergence at 6c90372) and the
 1.25 ns sine at ss_cold.
-The converge deck with the combined setting (signoff sim at ss_cold and tt side by side, with the
-setting.inc of commit 4e0f1d2's parent changed in a scratch copy) gave 78, 78, 78 with code 31 and
+The converge deck with the combined setting (signoff sim of converge at ss_cold and tt side by side,
+with the benches/setting.inc of commit f553477 in a scratch copy) gave 78, 78, 78 with code 31 and
 -0.025 mV at ss_cold in 547 s, and 78, 78, 78 with code 31 and +0.625 mV at tt in 524 s, the same as
 the two forms alone.
