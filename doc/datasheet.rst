@@ -200,6 +200,11 @@ that holds them, with the other blocks as schematics.
 
 .. include:: datasheet_results.rst
 
+The model's two rows have no figure in that run, because the model bench runs outside CI for now
+(``make model``). At commit 95b5b63 it gave a largest code error against the transistors of 1, 0 and
+1 LSB at tt, ss_cold and ff_hot (limit 1 LSB) and an SNDR of 60.1, 60.5 and 59.5 dB for a 4096-point
+sine near Nyquist (stretch limit 57 dB).
+
 Figures
 -------
 

@@ -781,3 +781,8 @@ The converge deck with the combined setting (signoff sim of converge at ss_cold 
 with the benches/setting.inc of commit f553477 in a scratch copy) gave 78, 78, 78 with code 31 and
 -0.025 mV at ss_cold in 547 s, and 78, 78, 78 with code 31 and +0.625 mV at tt in 524 s, the same as
 the two forms alone.
+
+The CI run of commit 70723c4, with this setting, took 40 min 38 s on 8 cores with 17,210 s of
+transient analysis time over 58 ngspice runs, beside the logic and flow benches. Every row met
+before is met again. The adc runs started 23.5 minutes after the first bench run, and the one at
+ss_cold took 930 s.

@@ -132,7 +132,7 @@ cores (`NUM_CORES=2`), in 0.65 GB.
 ## Results
 
 Every figure below is from the whole `signoff run` of configuration guidetrimsar in the CI run of
-commit 5fd381a on a clean clone (40 min 46 s on 8 cores), at the named corner. The core (comparator
+commit 70723c4 on a clean clone (40 min 38 s on 8 cores), at the named corner. The core (comparator
 and trim DAC) is the extracted layout (capacitance only) in every bench that holds the core or
 sar_analog; the comparator's noise bench, the trim DAC's ladder bench and the other blocks are
 schematics. The worst of the three
@@ -159,20 +159,26 @@ build/signoff/guidetrimsar/report.json.
 | wake_up | at most 6 us | 4.78 us | every corner | adc |
 | active_current | at most 150 uA | 59.6 uA (52.7 at ss_cold, 70.8 at ff_hot) | tt | adc |
 | first_code | at most 1 LSB | 0 LSB | every corner | adc |
-| dc_sweep | at most 2 LSB | 0.49 LSB | tt and ff_hot | adc |
+| dc_sweep | at most 2 LSB | 0.49 LSB | ff_hot | adc |
 | full_scale_ends | at most 2 LSB | 0.90 LSB | ss_cold | adc |
 | residual_offset | at most 2 mV | 0.65 mV (0.05 to 0.65 over 24 runs) | ss_cold sample 3 | trim |
 | offset before trim | reported | -9.20 to +7.92 mV | all | trim |
 | residual_offset_1mv (stretch) | at most 1 mV | 0.65 mV, met in all 24 runs | ss_cold sample 3 | trim |
 | override | 0.5 to 2 steps | 0.98 to 1.06 steps | every corner | override |
-| residual_after_full_scale | at most 2 mV | 0.55 mV | tt | override |
+| residual_after_full_scale | at most 2 mV | 0.65 mV (0.15 at ss_cold, 0.45 at ff_hot) | tt | override |
 | duty_cycle | at most 1 LSB | 0 LSB | tt | cycle |
 | core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.16 mV | tt | core |
+| logic_bench | at most 0 failures | 0 of 32,971 checks | RTL | logic |
+| logic_reset | at most 0 unknown outputs | 0 | RTL | logic |
+| logic_setup, logic_hold | at least 0 ns | 3.18 ns (slow), 0.176 ns (fast) | library slow and fast | flow |
+| logic_routing | at most 0 | 0 | routed | flow |
+| logic_power, logic_leakage (stretch) | reported | 170.6 uW, 2.41 nW | library typical | flow |
 
-Every transistor row of the specification is met at every corner, and the configuration ends in
-SIGNOFF OPEN because the model, the logic bench and their rows are not built yet. They stand in
-signoff/pending with the other open items. The flow bench came after that run, and its figures are
-under Sequencer flow. signoff/core.toml ends in SIGNOFF PASS. The
+Every transistor row of the specification is met at every corner, and so are the logic bench, the
+reset test and the flow's rows. The configuration ends in SIGNOFF OPEN because the model bench is not
+in CI yet, so model_match has no figure there (`make model` meets it outside CI, under Model bench);
+it stands in signoff/pending with the other open items. The three planted faults were caught.
+signoff/core.toml ends in SIGNOFF PASS. The
 whole-converter benches use an integration setting (benches/setting.inc) that a tighter reference
 confirms on the extracted core at tt, ss_cold and ff_hot, to the code and within 0.05 mV of bisected
 offset: a fine step that fades once the latch has decided at tt and ff_hot (make convergence at
@@ -231,21 +237,25 @@ setting of benches/setting.inc.
 
 | Bench | Circuit | Figures | Runs | CPU s, slowest run | CPU s, all runs |
 |---|---|---|---|---|---|
-| sampler | sampler and capdac, a full-scale step, a step to 0 V differential and a calibration sample | settle_error_lsb, top_cm_mv, half_step_mv | 3 | 26 (tt) | 75 |
-| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 3 (ss_cold) | 7 |
-| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 40 | 40 |
-| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 359 (ss_cold) | 1015 |
+| sampler | sampler and capdac, a full-scale step, a step to 0 V differential and a calibration sample | settle_error_lsb, top_cm_mv, half_step_mv | 3 | 27 (tt) | 80 |
+| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 5 (ss_cold) | 13 |
+| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 33 | 33 |
+| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 296 (ss_cold) | 870 |
 | comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 9 |
-| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 52 | 525 |
-| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 844 (tt) | 2509 |
-| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 435 (tt sample 2) | 7753 |
-| override | +0.7 V converted and power-down, the measured wake-up and its search, then overrides one step either side | shift_steps, residual_mv | 3 | 609 (ff_hot) | 1760 |
-| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 1015 (ff_hot) | 3024 |
-| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 840 | 840 |
-| all | | | 58 | | 17559 |
+| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 42 | 425 |
+| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 911 (ss_cold) | 2681 |
+| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 436 (tt sample 2) | 7993 |
+| override | +0.7 V converted and power-down, the measured wake-up and its search, then overrides one step either side | shift_steps, residual_mv | 3 | 614 (ss_cold) | 1752 |
+| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 930 (ss_cold) | 2610 |
+| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 744 | 744 |
+| logic | sequencer round the model and the reset test, in Icarus | failures, unknown_outputs | 1 | no ngspice run | no ngspice run |
+| flow | sequencer through OpenROAD-flow-scripts on two threads, OpenSTA at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, power_uw, leakage_nw | 1 | no ngspice run | no ngspice run |
+| all | | | 60 | | 17210 |
 
-The drawn core's configuration (DRC, LVS, extraction, the core bench at three corners and its fault)
-ran beside it on two cores. `make signoff` prints this table from the run's logs with
+The logic bench took 13 s and the flow bench 5 min 15 s of wall time in that run (from their run
+folders' times). The drawn core's configuration (DRC, LVS, extraction, the core bench at three corners
+and its fault) ran beside it on two cores. Per-run CPU seconds move with the load of the machine: the
+comparator bench took 284 to 296 s a corner in the CI run of 70723c4 and 422 to 432 s in that of 9bbecc6, with the same deck. `make signoff` prints this table from the run's logs with
 tools/bench_cpu.py.
 
 ## Model and logic bench
