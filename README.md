@@ -138,7 +138,8 @@ sar_analog; the comparator's noise bench, the trim DAC's ladder bench and the ot
 schematics. The worst of the three
 corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given, and the trim rows cover the
 eight locked mismatch samples at each corner. A run keeps every figure in
-build/signoff/guidetrimsar/report.json.
+build/signoff/guidetrimsar/report.json. The datasheet (doc/datasheet.rst) gives the same run's figures
+as minimum, typical and maximum, with plots (`make datasheet`).
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
