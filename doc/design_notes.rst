@@ -752,7 +752,10 @@ corner (0 at ss_cold). The hold also saves about a quarter of the sweep's CPU, b
      - 30, 78 173 330 430 571 705 844 955, 535
      - 29, 77 172 329 430 570 704 843 954, 704
 
-The held runs are those of the CPU table in the README (commit a549a23). The searched runs ran the
+The held runs are those of the CPU table in the README (commit a549a23). All of these sweeps used
+the earlier setting, a 1.25 ns hold at every corner, which the reference did not confirm at tt, so
+the searched code 30 at tt is that setting's and not the circuit's (the confirmed setting searches
+31 there, make convergence at 6c90372). The searched runs ran the
 same sweep deck from a scratch script, at tt and ff_hot beside six other simulations, which inflated
 their CPU (the held sweep at tt took 556 s in such a run against 508 s here), and at ss_cold beside
 the held run alone.

@@ -408,7 +408,10 @@ largest code difference from the transistors over the eight levels, and sndr_db,
 against every other bin but DC; it also holds the DNL and INL of a full ramp by the code histogram.
 
 The figures below are from `signoff sim signoff/guidetrimsar.toml model` at each corner with the
-bench of commit a549a23, one or two runs at a time on the shared 8-core machine.
+bench of commit a549a23, one or two runs at a time on the shared 8-core machine. Those runs used
+the earlier whole-converter setting (a 1.25 ns hold at every corner), which the tighter reference
+did not confirm at tt; the figures of `make model` at commit 95b5b63 below use the confirmed one,
+and its eight transistor codes are the same at every corner.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
