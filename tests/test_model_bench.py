@@ -67,6 +67,15 @@ def test_expand_refuses_a_missing_or_mixed_include(tmp_path):
         model_bench.expand(deck, {"core"})
 
 
+def test_flat_probes_follow_an_extracted_block_only():
+    lines = ["emirror m 0 xcore1.xcomparator.bias 0 1", "evbp p 0 x1.vbp 0 1", "v1 a 0 1.5"]
+    extracted = ".subckt core a b\nX4 xcomparator_footaux xcomparator_bias VSS VSS nfet w=2\n.ends core\n"
+    schematic = ".subckt core a b\nXcomparator a b bias comparator\n.ends core\n"
+    assert model_bench.flat_probes(lines, extracted) == [
+        "emirror m 0 xcore1.xcomparator_bias 0 1", "evbp p 0 x1.vbp 0 1", "v1 a 0 1.5"]
+    assert model_bench.flat_probes(lines, schematic) == lines
+
+
 # array
 
 def array_readings(attenuation=0.95, errors=None, half_step=0.6e-3):

@@ -8,8 +8,12 @@ import post_bias
 from measure import MeasureError
 
 
-def write(folder, released, ramped, time):
-    lines = ["time released ramped v(vdd2)"] + [f"{t:.9e} {a:.9e} {b:.9e} 1.8" for t, a, b in zip(time, released, ramped)]
+def write(folder, released, ramped, time, tail_released=None, tail_ramped=None):
+    tail_released = released if tail_released is None else tail_released
+    tail_ramped = ramped if tail_ramped is None else tail_ramped
+    lines = ["time released ramped tail_released tail_ramped v(vdd2)"]
+    lines += [f"{t:.9e} {a:.9e} {b:.9e} {c:.9e} {d:.9e} 1.8"
+              for t, a, b, c, d in zip(time, released, ramped, tail_released, tail_ramped)]
     (folder / "bias_startup.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -17,18 +21,52 @@ def exponential(time, start, tau, final):
     return numpy.where(time < start, 0.0, final * (1 - numpy.exp(-(time - start) / tau)))
 
 
+def figures(folder, name):
+    return [float(line.split(" = ")[1]) for line in post_bias.startup(folder) if line.split(" = ")[0] == name]
+
+
 def test_known_start_up_times(tmp_path):
     time = numpy.linspace(0, 14e-6, 14001)
-    write(tmp_path, -exponential(time, 2e-6, 50e-9, 5e-6), -exponential(time, 10e-6, 200e-9, 5e-6), time)
+    write(tmp_path, -exponential(time, 2e-6, 50e-9, 5e-6), -exponential(time, 10e-6, 200e-9, 5e-6), time,
+          -exponential(time, 2e-6, 100e-9, 5e-6), -exponential(time, 10e-6, 150e-9, 5e-6))
     lines = dict(line.split(" = ") for line in post_bias.startup(tmp_path) if line.startswith("released"))
-    figures = [float(line.split(" = ")[1]) for line in post_bias.startup(tmp_path) if line.startswith("startup_us")]
-    assert figures == [pytest.approx(0.05 * math.log(50), rel=0.02), pytest.approx(0.2 * math.log(50), rel=0.02)]
+    assert figures(tmp_path, "startup_us") == [pytest.approx(0.05 * math.log(50), rel=0.02),
+                                               pytest.approx(0.2 * math.log(50), rel=0.02)]
+    assert figures(tmp_path, "tail_startup_us") == [pytest.approx(0.1 * math.log(50), rel=0.02),
+                                                    pytest.approx(0.15 * math.log(50), rel=0.02)]
     assert float(lines["released_ua"]) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_the_tails_are_read_from_their_own_columns(tmp_path):
+    time = numpy.linspace(0, 14e-6, 14001)
+    fast, slow = exponential(time, 2e-6, 50e-9, 5e-6), exponential(time, 2e-6, 200e-9, 5e-6)
+    ramp = exponential(time, 10e-6, 50e-9, 5e-6)
+    write(tmp_path, fast, ramp, time, slow, ramp)
+    assert figures(tmp_path, "startup_us")[0] < figures(tmp_path, "tail_startup_us")[0]
+    write(tmp_path, slow, ramp, time, fast, ramp)
+    assert figures(tmp_path, "startup_us")[0] > figures(tmp_path, "tail_startup_us")[0]
 
 
 def test_a_bias_that_never_starts_fails(tmp_path):
     time = numpy.linspace(0, 14e-6, 1401)
     write(tmp_path, exponential(time, 2e-6, 50e-9, 5e-6), numpy.full(1401, 1e-9), time)
+    with pytest.raises(MeasureError):
+        post_bias.startup(tmp_path)
+
+
+def test_tails_that_never_start_fail(tmp_path):
+    time = numpy.linspace(0, 14e-6, 1401)
+    started = exponential(time, 2e-6, 50e-9, 5e-6)
+    write(tmp_path, started, started, time, numpy.full(1401, 1e-9), started)
+    with pytest.raises(MeasureError):
+        post_bias.startup(tmp_path)
+
+
+def test_a_table_without_the_tails_fails(tmp_path):
+    time = numpy.linspace(0, 14e-6, 1401)
+    started = exponential(time, 2e-6, 50e-9, 5e-6)
+    lines = ["time released ramped v(vdd2)"] + [f"{t:.9e} {a:.9e} {a:.9e} 1.8" for t, a in zip(time, started)]
+    (tmp_path / "bias_startup.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         post_bias.startup(tmp_path)
 

@@ -134,9 +134,21 @@ def expand(path, provided, root=ROOT):
     return lines
 
 
+def flat_probes(lines, netlist):
+    """Probes of inner nets written as in the schematic (xcore1.xcomparator.bias), renamed where the
+    netlist holds the block flat, as an extraction does (xcore1.xcomparator_bias)."""
+    nets = {word.lower() for word in re.findall(r"[\w.]+", netlist)}
+
+    def rename(match):
+        inner = match.group(2).replace(".", "_")
+        return f"{match.group(1)}.{inner}" if inner.lower() in nets else match.group(0)
+
+    return [re.sub(r"\b([a-zA-Z]\w*)\.(\w+(?:\.\w+)+)\b", rename, line) for line in lines]
+
+
 def write_deck(template, name, bench, extra=()):
     """A runnable copy of a deck in the run folder: its title, signoff's header and netlist, then the deck."""
-    text = expand(template, bench["provided"])
+    text = flat_probes(expand(template, bench["provided"]), Path(bench["netlist"]).read_text())
     title, body = text[0], text[1:]
     lines = [title, f".include {bench['header']}", f".include {bench['netlist']}", *extra, *body, ".end"]
     deck = bench["dir"] / f"{name}.sp"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Bias start-up times from the bias bench, after power-down release and after the supply ramp, once its
-device copies are found to match the schematic."""
+"""Bias start-up times from the bias bench, at VBN and at the comparator's tails, after power-down release
+and after the supply ramp, once its device copies are found to match the schematic."""
 
 import os
 import sys
@@ -68,14 +68,17 @@ def check_copies(deck, schematic):
 
 
 def startup(folder):
-    table = read_table(Path(folder) / "bias_startup.txt", ["time", "released", "ramped"])
+    """Start-up of the bias current at VBN and of the comparator's tail current behind its filter."""
+    columns = ["released", "ramped", "tail_released", "tail_ramped"]
+    table = read_table(Path(folder) / "bias_startup.txt", ["time"] + columns)
     lines = []
     for name, start in (("released", RELEASE), ("ramped", RAMP)):
-        current = abs(table[name])
-        if current[-1] < LEAST_CURRENT:
-            raise MeasureError(f"the {name} bias ends at {current[-1] * 1e6:.3f} uA, so it did not start")
-        lines.append(figure("startup_us", settle_time(table["time"], current, start, TOLERANCE) * 1e6))
-        lines.append(figure(f"{name}_ua", current[-1] * 1e6))
+        for reading, prefix in ((name, ""), (f"tail_{name}", "tail_")):
+            current = abs(table[reading])
+            if current[-1] < LEAST_CURRENT:
+                raise MeasureError(f"the {reading} current ends at {current[-1] * 1e6:.3f} uA, so it did not start")
+            lines.append(figure(f"{prefix}startup_us", settle_time(table["time"], current, start, TOLERANCE) * 1e6))
+        lines.append(figure(f"{name}_ua", abs(table[name][-1]) * 1e6))
     return lines
 
 
