@@ -58,15 +58,15 @@ xmirror2 mirror2 mirror2_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 a
 * Copies of M1, one M2, the kick device and the detector's pull-up at x1's own node voltages. The
 * extracted netlist numbers its devices anew, so gm and the branch currents are read from these
 * copies, which carry exactly their originals' currents while no mismatch is drawn.
-evbn vbn_copy 0 vbn1 0 1
+evbloop vbloop_copy 0 x1.vbloop 0 1
 evbp vbp_copy 0 x1.vbp 0 1
 ers rs_copy 0 x1.rs 0 1
 esense sense_copy 0 x1.sense 0 1
 esup sup_copy 0 x1.sup 0 1
-xm1copy vbn_copy vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2copy vbp_copy vbn_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmstcopy vbp_copy sense_copy vbn_copy 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsencopy sense_copy vbn_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1copy vbloop_copy vbloop_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2copy vbp_copy vbloop_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstcopy vbp_copy sense_copy vbloop_copy 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsencopy sense_copy vbloop_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1

@@ -1015,3 +1015,48 @@ With the drawn sampler and array, the model's array deck took more than 18 minut
 ff_hot, against 70 s at ss_cold. In hold the bus floats between two off gates, and it rang by 51 uV
 with the step held near 4 ps from 35 ns after TRACK fell. The converter decks give every node a shunt of
 1 Tohm (converter.inc) for the same reason, and the array deck now does too: 57 s at tt.
+
+Bias start-up with the comparator's filter as its load
+------------------------------------------------------
+
+The bias bench loaded VBN with one tail copy and 20 fF, and read start-up times of 0.03 to 0.07 us.
+In sar_analog the comparator's bias filter (XRbias, about 45 kohm, into XCbias and the 18 mirror
+gates, about 1.5 pF in all) hangs on VBN, and VBN was the gate of M1 and M2, inside the constant-gm
+loop. After release the start-up kick lifted VBN only part of the way before the detector let go,
+and from there the loop, with little gain far from its operating point, charged the filter alone.
+With the bias bench loading the extracted bias with the extracted core as sar_analog wires it (PD
+through sar_analog's buffer, trim code 32, clock idle), the bias current settled within 2% in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias current, loop on VBN
+     - Comparator tails, loop on VBN
+     - Bias current, mirrored output
+     - Comparator tails, mirrored output
+   * - tt
+     - 1.11 us
+     - 1.22 us
+     - 0.43 us
+     - 0.59 us
+   * - ss_cold
+     - 1.74 us
+     - 1.86 us
+     - 0.59 us
+     - 0.78 us
+   * - ff_hot
+     - 0.83 us
+     - 0.92 us
+     - 0.33 us
+     - 0.47 us
+
+Each figure is from signoff sim of the loaded bias bench, the first two columns on the bias of commit
+94a0cd0 and the last two on the new one. At ss_cold the comparator's tails ran at 86% of their current 1.5 us after release, as the
+search took its first decisions. The loop's own node is now VBLOOP, and VBN is a diode of its own
+(two copies of M1) fed by two copies of M4, so the loop starts unloaded and the output branch
+charges the filter with twice the bias current. Four copies of each gained under 0.1 us at ss_cold
+on the schematic (0.41 against 0.50 us), because the filter's own time constant then sets the
+tails' start, so two were kept. The output branch adds about 11 uA at tt. The filter is unchanged,
+and the tails' kick now reaches VBN's diode, not the loop. The model's t_bias is now the tails'
+start-up (comparator_bias_startup), not that of the unloaded bias.

@@ -9,8 +9,8 @@ review of the second trim DAC, which was given the specification and the new tri
 rows 27 to 33 the review of the half-step trial in the offset search, given the specification
 and that plan, rows 34 to 38 the review of the converged converter, which read the design and ran
 fresh mismatch draws, the crossed corners, the step over mismatch at ss_cold, the converter's own
-code edges and the routed sequencer asleep, and rows 39 to 41 faults found while the array, sampler
-and bias were drawn. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
+code edges and the routed sequencer asleep, rows 39 to 41 faults found while the array, sampler
+and bias were drawn, and row 42 a fault found in the bias's real load. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
 at the corners of its rows; a test is under tests/ and runs with ``make test``.
 
 .. list-table::
@@ -343,3 +343,8 @@ at the corners of its rows; a test is under tests/ and runs with ``make test``.
      - A file is dropped when its outer subcircuits, which nothing in the same file calls, are all
        provided.
      - tests/test_model_bench.py (flat, full, absent and inner-only cases).
+   * - 42
+     - With the comparator's filter on the loop's own VBN, the bias took 1.74 us to start at ss_cold.
+     - high
+     - VBN is an output diode fed by two copies of M4.
+     - bias bench with the extracted core as load (bias_startup, comparator_bias_startup).

@@ -33,32 +33,34 @@ def dummy(d, model, x, width, length, net, side):
 
 
 def nmos_row():
-    """M1 between the four copies of M2, two on each side, with a dummy at each end; then the
-    start-up and power-down NMOS."""
+    """M1 between the four copies of M2, two on each side, then the output diodes M6, with a dummy
+    at each end; then the start-up and power-down NMOS."""
     d = Drawing()
     x = 2.0
     tap(d, x, BASE, BASE + 2, "p", "VSS", "down")
     x += 1.2
     x = dummy(d, NFET, x, 2, 2, "VSS", "down") + 0.48
     pair = [("RS", "down"), ("VBP", "up"), ("RS", "down")]
-    x = device(d, NFET, x, 2, 2, pair, ["VBN"] * 2, bar="VBN") + 0.48
-    x = device(d, NFET, x, 2, 2, [("VSS", "down"), ("VBN", "up")], ["VBN"], bar="VBN") + 0.48
-    x = device(d, NFET, x, 2, 2, pair, ["VBN"] * 2, bar="VBN") + 0.48
+    x = device(d, NFET, x, 2, 2, pair, ["VBLOOP"] * 2, bar="VBLOOP") + 0.48
+    x = device(d, NFET, x, 2, 2, [("VSS", "down"), ("VBLOOP", "up")], ["VBLOOP"], bar="VBLOOP") + 0.48
+    x = device(d, NFET, x, 2, 2, pair, ["VBLOOP"] * 2, bar="VBLOOP") + 0.48
+    x = device(d, NFET, x, 2, 2, [("VSS", "down"), ("VBN", "up"), ("VSS", "down")], ["VBN"] * 2, bar="VBN") + 0.48
     x = dummy(d, NFET, x, 2, 2, "VSS", "down") + 1.2
     tap(d, x, BASE, BASE + 2, "p", "VSS", "down")
 
     # detector pull-down, clamps, kick and power-down inverter, with SENSE's pins together
     x += 1.2
-    x = device(d, NFET, x, 1, 1, [("VSS", "down"), ("SENSE", "up")], ["VBN"]) + 0.9
-    x = device(d, NFET, x, 0.42, 0.5, [("SENSE", "up"), ("VSS", "down"), ("VBN", "up")], ["PD"] * 2, bar="PD") + 0.9
-    x = device(d, NFET, x, 0.42, 1, [("VBN", "up"), ("VBP", "up")], ["SENSE"]) + 0.9
+    x = device(d, NFET, x, 1, 1, [("VSS", "down"), ("SENSE", "up")], ["VBLOOP"]) + 0.9
+    x = device(d, NFET, x, 0.42, 0.5, [("SENSE", "up"), ("VSS", "down"), ("VBLOOP", "up")], ["PD"] * 2, bar="PD") + 0.9
+    x = device(d, NFET, x, 0.42, 1, [("VBLOOP", "up"), ("VBP", "up")], ["SENSE"]) + 0.9
+    x = device(d, NFET, x, 0.42, 0.5, [("VSS", "down"), ("VBN", "up")], ["PD"]) + 0.9
     x = device(d, NFET, x, 0.42, 0.5, [("VSS", "down"), ("PDB", "up")], ["PD"]) + 1.2
     tap(d, x, BASE, BASE + 2, "p", "VSS", "down")
     return d
 
 
 def pmos_row():
-    """M3 and M4 side by side in one orientation between dummies; then the detector, its enable,
+    """M3 and M4 side by side between the two copies M5, all in one orientation between dummies; then the detector, its enable,
     the VBP clamp and the power-down inverter's PMOS, under one well. The detector's SENSE end
     comes first, so that it can sit over the NMOS that share its drain."""
     d = Drawing()
@@ -66,13 +68,13 @@ def pmos_row():
     tap(d, x, BASE, BASE + 8, "n", "VDD", "up")
     x += 1.2
     x = dummy(d, PFET_LVT, x, 8, 1, "VDD", "up") + 0.48
-    x = device(d, PFET_LVT, x, 8, 1, [("VDD", "up"), ("VBP", "down")], ["VBP"], pads="down") + 0.48
-    x = device(d, PFET_LVT, x, 8, 1, [("VDD", "up"), ("VBN", "down")], ["VBP"], pads="down") + 0.48
+    for drain in ("VBN", "VBP", "VBLOOP", "VBN"):
+        x = device(d, PFET_LVT, x, 8, 1, [("VDD", "up"), (drain, "down")], ["VBP"], pads="down") + 0.48
     x = dummy(d, PFET_LVT, x, 8, 1, "VDD", "up") + 1.2
     tap(d, x, BASE, BASE + 8, "n", "VDD", "up")
 
     x += 1.2
-    x = device(d, PFET, x, 0.42, 20, [("SENSE", "down"), ("SUP", "down")], ["VBN"], pads="down") + 0.9
+    x = device(d, PFET, x, 0.42, 20, [("SENSE", "down"), ("SUP", "down")], ["VBLOOP"], pads="down") + 0.9
     x = device(d, PFET, x, 0.42, 0.5, [("SUP", "down"), ("VDD", "up"), ("VBP", "down")], ["PD", "PDB"], pads="down")
     x += 0.9
     x = device(d, PFET, x, 0.84, 0.5, [("VDD", "up"), ("PDB", "down")], ["PD"], pads="down") + 1.2

@@ -87,18 +87,20 @@ def test_the_benchs_copies_match_the_schematic():
 
 @pytest.mark.parametrize("old, new", [
     # twice the width of M2
-    ("xm2copy vbp_copy vbn_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=2 ", "xm2copy vbp_copy vbn_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=4 "),
+    ("xm2copy vbp_copy vbloop_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=2 ", "xm2copy vbp_copy vbloop_copy rs_copy 0 sky130_fd_pr__nfet_01v8 w=4 "),
     # drain and source exchanged
-    ("xm2copy vbp_copy vbn_copy rs_copy 0", "xm2copy rs_copy vbn_copy vbp_copy 0"),
+    ("xm2copy vbp_copy vbloop_copy rs_copy 0", "xm2copy rs_copy vbloop_copy vbp_copy 0"),
     # the kick device's gate on VBN rather than SENSE
-    ("xmstcopy vbp_copy sense_copy", "xmstcopy vbp_copy vbn_copy"),
+    ("xmstcopy vbp_copy sense_copy", "xmstcopy vbp_copy vbloop_copy"),
+    # M1's copy on the output diode's VBN rather than the loop's node
+    ("evbloop vbloop_copy 0 x1.vbloop 0 1", "evbloop vbloop_copy 0 vbn1 0 1"),
     # a copy that follows the other instance
     ("evbp vbp_copy 0 x1.vbp 0 1", "evbp vbp_copy 0 x2.vbp 0 1"),
     # a copy at twice the voltage
     ("ers rs_copy 0 x1.rs 0 1", "ers rs_copy 0 x1.rs 0 2"),
     ("esense sense_copy 0 x1.sense 0 1", "esense sense_copy 0 x1.sense 0 one"),
     # a low-Vt copy of a regular-Vt device, and a missing copy
-    ("xmsencopy sense_copy vbn_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8 ", "xmsencopy sense_copy vbn_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8_lvt "),
+    ("xmsencopy sense_copy vbloop_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8 ", "xmsencopy sense_copy vbloop_copy sup_copy vdd1 sky130_fd_pr__pfet_01v8_lvt "),
     ("xm1copy ", "xm1other "),
 ])
 def test_a_copy_unlike_its_original_fails(old, new):
@@ -108,7 +110,7 @@ def test_a_copy_unlike_its_original_fails(old, new):
 
 
 def test_a_resized_schematic_fails_the_copies():
-    old = "XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2"
+    old = "XM1 VBLOOP VBLOOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2"
     assert old in SCHEMATIC
     with pytest.raises(MeasureError):
         post_bias.check_copies(DECK, SCHEMATIC.replace(old, old.replace("l=2", "l=1")))

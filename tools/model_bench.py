@@ -320,12 +320,12 @@ def noise(bench):
 
 
 def bias_start(bench):
-    """Time for the bias current to settle within 2% after power-down is released."""
+    """Time for the comparator's tail current to settle within 2% after power-down is released."""
     deck = write_deck(BENCHES / "bias.sp", "bias", bench)
     _, tran, cpu = run(deck, bench)
     try:
-        table = read_table(bench["dir"] / "bias_startup.txt", ["time", "released"])
-        current = abs(table["released"])
+        table = read_table(bench["dir"] / "bias_startup.txt", ["time", "tail_released"])
+        current = abs(table["tail_released"])
         if current[-1] < LEAST_BIAS_CURRENT:
             raise MeasureError(f"the bias ends at {current[-1] * 1e6:.3f} uA, so it did not start")
         start = settle_time(table["time"], current, BIAS_RELEASE, BIAS_TOLERANCE)

@@ -28,7 +28,7 @@ and 16 cycles a conversion.
 | capdac | cells/capdac.spice | binary cap_mim_m3_1 arrays of 512 units a side with Vcm-based switching and their drivers, and a small capacitor a side that adds half a trim step to each decision of the search |
 | comparator | cells/comparator.spice | StrongARM with kickback switches, an aux pair that is a replica of the input pair, clocked tails from VBN, SR latch |
 | trimdac | cells/trimdac.spice | one res_high_po unit throughout: 36 + 4 + 36 units with a fine string of 64 positions of two units in parallel across the middle four; the middles of the middle section and of the fine string are on VCM; two binary 32:1 PMOS trees that share five index lines, a polarity crossbar, decoupled aux gates; 174 transistors |
-| bias | cells/bias.spice | constant-gm cell with start-up branch, power-down clamps that also disable the start-up |
+| bias | cells/bias.spice | constant-gm cell with start-up branch, power-down clamps that also disable the start-up, and VBN from an output diode fed by two copies of the loop's PMOS, so the comparator's bias filter hangs outside the loop |
 | core, sar_analog | cells/core.spice, cells/sar_analog.spice | comparator with trim DAC, drawn as one layout by layout/core.py; the analog top with a transistor buffer on every logic input |
 | sequencer | rtl/sar_sequencer.sv | synthesisable SystemVerilog, read by Icarus (-g2012) and Yosys |
 
@@ -163,19 +163,20 @@ would now fail LVS before it reached the settling row. doc/sampler_layout.png sh
 ## Bias layout
 
 The bias is drawn by layout/bias.py, also from layout/core.py's pieces, and judged by
-signoff/bias.toml with the row bias_startup_drawn at the three corners.
+signoff/bias.toml with the row bias_startup_drawn at the three corners, on a bench that loads it with
+the extracted core as sar_analog does.
 
 | Row, from the bottom | Contents |
 |---|---|
 | resistor | RS, res_high_po 1 um by 60 um, straight, with its RS end at the left |
-| NMOS | M1 between the four copies of M2, two on each side (each pair shares its VBP drain), with a dummy at each end; then XMsdn, the two power-down clamps, XMst and XMpdn |
-| PMOS | M3 and M4 side by side in one orientation between dummies; then XMsen with its SENSE end over the NMOS that share its drain, XMsenen with XMclampp, and XMpdp, under one well |
+| NMOS | M1 between the four copies of M2, two on each side (each pair shares its VBP drain), then the output diodes M6 sharing their VBN drain, with a dummy at each end; then XMsdn, the loop's and XMst's power-down clamps, XMst, the output's clamp and XMpdn |
+| PMOS | M3 and M4 side by side between the two output copies M5, all in one orientation between dummies; then XMsen with its SENSE end over the NMOS that share its drain, XMsenen with XMclampp, and XMpdp, under one well |
 
 SENSE is driven by a 20 um long PMOS, so the wiring on it sets the start-up time, and XMsen's SENSE
 end is placed over the first SENSE pin of the NMOS row. The bias bench reads gm and the branch
 currents from copies of M1, M2, XMst and XMsen at the bias's own node voltages, because an extracted
 netlist numbers its devices anew, and tools/post_bias.py fails a run whose copies differ from the
-schematic. The block measures 65.3 by 20.9 um. VBN's 20 fF wire estimate to the comparator moved into
+schematic. The block measures 65.3 by 21.6 um. VBN's 20 fF wire estimate to the comparator moved into
 sar_analog, where that wire runs. doc/bias_layout.png shows the drawn layers.
 
 ## Sequencer flow
