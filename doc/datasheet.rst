@@ -129,11 +129,14 @@ sar_sequencer (the analog pins above connect by name, lower case):
      - out
      - 1, 6
      - set when a search has finished since wake-up, cleared at power-down; the searched code
-   * - override_en, override_code
+   * - override_en
      - in
-     - 1, 6
-     - test: sampled at wake-up and held until power-down; when set the search is skipped and the
-       trim DAC follows override_code
+     - 1
+     - test: sampled at wake-up and held until power-down; when set the search is skipped
+   * - override_code
+     - in
+     - 6
+     - test: the trim code while override_en is held; the trim DAC follows it as it changes
    * - compare_en
      - in
      - 1
@@ -188,16 +191,21 @@ until power-down, which lets the tester measure the offset at any code. With com
 sequencer alternates one track cycle and one decision, and comp_out gives each decision, so the
 tester can bisect the comparator's offset through the whole signal path with its input.
 
+The first decision after compare mode is entered from conversions, or after a large step of the
+input, can be wrong, because one track cycle does not fully clear the top plates. The tester
+discards it.
+
 Results
 -------
 
 Each figure below is the least, typical and greatest value that a whole sign-off run measured over
 the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C), and over the eight
 fixed-seed mismatch samples where a row has them. Typical is the value at tt, or the median of the
-samples at tt. The last two columns name what was simulated and the specification's row. Every
-analog block (sampler, capacitor array, bias, and the comparator with its trim DAC) is its drawn
-layout's extracted netlist (capacitance only) in every bench that holds it; the wiring between the
-blocks in sar_analog carries estimated loads.
+samples at tt. The last two columns name what was simulated and the specification's row. In the
+benches that the From column gives as extracted, the drawn blocks (sampler, capacitor array, bias,
+and the comparator with its trim DAC) are their layouts' extracted netlists (capacitance only), and
+the wiring between the blocks in sar_analog carries estimated loads. The trim DAC's ladder bench
+and the comparator's noise bench run schematics.
 
 .. include:: datasheet_results.rst
 

@@ -3,9 +3,10 @@
 create_clock -name clk -period 62.5 [get_ports clk]
 
 # Every register of the sequencer samples on the falling edge, while the comparator fires on the
-# rising edge and has decided within 10 ns (row comparator_decision). The input delays are taken
-# from the rising edge, so the input paths get the half cycle of 31.25 ns less that decision time.
-# The other synchronous inputs get the same budget.
+# rising edge. comp gets an input delay of 10 ns from that edge, which the comparator bench meets with
+# VBN from an ideal 5 uA source (row comparator_decision). The bias cell's own, lower current at
+# ss_cold makes the decision slower than that, but still within the half cycle before the falling
+# edge. The other synchronous inputs get the same budget.
 set_input_delay 10 -clock clk [get_ports {comp override_en override_code[*] compare_en}]
 
 # Outputs leave on the falling edge and the array and trim DAC must settle in the low half before

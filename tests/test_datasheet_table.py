@@ -57,7 +57,7 @@ def test_row_without_values_says_so_and_stretch_limit_is_marked():
 def test_band_limit_and_source():
     cells = cells_of(generated(), "half_step")
     assert cells[6] == "0.5 to 0.7"
-    assert cells[7] == "extracted sampler, capdac schematic"
+    assert cells[7] == "extracted sampler and capdac"
     assert cells[3] == "0.613"
 
 

@@ -192,9 +192,12 @@ report is missing or unreadable.
 
 The clock is 16 MHz (62.5 ns on clk). Every register samples on the falling edge, while the
 comparator fires on the rising edge, so the constraints count the input and output delays from the
-rising edge and each port path has half a cycle. comp and the other synchronous inputs arrive 10 ns
-after it (the limit of row comparator_decision), and the outputs must be there 25 ns before
-it, which leaves the logic 6.25 ns and the array the rest of the low half. rst_n and pd are
+rising edge and each port path has half a cycle. comp and the other synchronous inputs are given an
+input delay of 10 ns from it, the limit of row comparator_decision, which the comparator bench meets
+with VBN from an ideal 5 uA source. With the bias cell's own, lower current at ss_cold the decision
+is slower than that, but it still comes within the half cycle before the falling edge at which the
+sequencer reads comp. The outputs must be there 25 ns before the rising edge, which leaves the logic
+6.25 ns and the array the rest of the low half. rst_n and pd are
 asynchronous and go through the sequencer's own synchronisers, so they are false paths.
 
 | Corner | Library | Used for |
@@ -264,7 +267,7 @@ as minimum, typical and maximum, with plots (`make datasheet`).
 | bias_startup | at most 1 us | 0.067 us | ss_cold | bias |
 | bias_loop_gain | at most 0.9 | 0.66 | ff_hot | bias |
 | power_down | at most 5 uA | 0.035 uA | ff_hot | pd |
-| comparator_decision (extracted core) | at most 10 ns | 8.97 ns | ss_cold | comparator |
+| comparator_decision (extracted core, with VBN from an ideal 5 uA source; with the bias cell's own current at ss_cold the decision is slower) | at most 10 ns | 8.97 ns | ss_cold | comparator |
 | comparator_noise (estimate from .noise) | reported | 325 uV rms | ff_hot | comparator_noise |
 | ladder_settling | at most 0.2 step | 0.050 step | tt | ladder |
 | ladder_current | 10 to 20 uA | 13.1 to 16.3 uA | all | ladder |
