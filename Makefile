@@ -146,7 +146,7 @@ levels: venv
 	$(PYTHON) tools/sweep_levels.py
 
 # block benches at the crossed corners, two runs at a time, then doc/crossed_corners.rst.
-# Never part of signoff or test: it takes about 90 minutes of CPU.
+# Never part of signoff or test: it took 37 minutes of CPU at commit a52c28a.
 crossed: venv layout
 	rm -rf build/crossed
 	@mkdir -p build/crossed
