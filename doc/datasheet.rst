@@ -258,6 +258,11 @@ nominal parameters.
    Residual offset at the searched code against the offset before trim, for the eight mismatch
    samples at each corner.
 
+.. figure:: datasheet_linearity.png
+
+   DNL and INL of the real-number model's full ramp on the extracted array's weights at each corner
+   and on the eight capacitor mismatch samples at tt, noiseless (rows array_dnl and array_inl).
+
 .. figure:: datasheet_wakeup.png
 
    Wake-up: pd_a falls two cycles after pd, CAL and TRACK stay high through the 24-cycle start-up

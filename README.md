@@ -250,61 +250,67 @@ clkbuf_16. The run took 2 min 24 s of wall time and 3 min 12 s of CPU on two cor
 ## Results
 
 Every figure below is from the whole `signoff run` of configuration guidetrimsar in the CI run of
-commit 70723c4 on a clean clone (40 min 38 s on 8 cores), at the named corner. The core (comparator
-and trim DAC) is the extracted layout (capacitance only) in every bench that holds the core or
-sar_analog; the comparator's noise bench, the trim DAC's ladder bench and the other blocks are
-schematics. The worst of the three
-corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given, and the trim rows cover the
-eight locked mismatch samples at each corner. A run keeps every figure in
-build/signoff/guidetrimsar/report.json. The datasheet (doc/datasheet.rst) gives the same run's figures
-as minimum, typical and maximum, with plots (`make datasheet`).
+commit 5d1fe91 on a clean clone (32 min 58 s on 8 cores), at the named corner. Every drawn block
+(sampler, capacitor array, bias, and the core of comparator and trim DAC) is its extracted layout
+(capacitance only) in every bench that holds it or sar_analog. The comparator bench feeds VBN from an
+ideal 5 uA source, and the comparator's noise bench and the trim DAC's ladder bench run schematics.
+The worst of the three corners tt, ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 105 C) is given, and
+the trim rows cover the eight locked mismatch samples at each corner. A run keeps every figure in
+build/signoff/guidetrimsar/report.json. The datasheet (doc/datasheet.rst) gives the same run's
+figures as minimum, typical and maximum, with plots (`make datasheet`).
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| sample_settling | at most 0.5 LSB | 0.0072 LSB | ss_cold | sampler |
-| top_plate_common_mode | at most 2 mV | 0.123 mV | ff_hot | sampler |
-| half_step | 0.5 to 0.7 mV | 0.575 to 0.647 mV | ff_hot, ss_cold | sampler |
-| bias_startup | at most 1 us | 0.067 us | ss_cold | bias |
+| sample_settling | at most 0.5 LSB | 0.0017 LSB | ff_hot | sampler |
+| top_plate_common_mode | at most 2 mV | 0.155 mV | ff_hot | sampler |
+| half_step | 0.5 to 0.7 mV | 0.585 to 0.647 mV | ff_hot, ss_cold | sampler |
+| bias_startup (bias loaded by the core) | at most 1 us | 0.59 us | ss_cold | bias |
+| comparator_bias_startup (the comparator's tails behind their filter) | at most 1 us | 0.78 us | ss_cold | bias |
 | bias_loop_gain | at most 0.9 | 0.66 | ff_hot | bias |
-| power_down | at most 5 uA | 0.035 uA | ff_hot | pd |
-| comparator_decision (extracted core, with VBN from an ideal 5 uA source; with the bias cell's own current at ss_cold the decision is slower) | at most 10 ns | 8.97 ns | ss_cold | comparator |
+| power_down | at most 5 uA | 0.079 uA | ff_hot | pd |
+| comparator_decision (extracted core, with VBN from an ideal 5 uA source; with the bias cell's own current at ss_cold the decision is slower) | at most 10 ns | 9.27 ns | ss_cold | comparator |
 | comparator_noise (estimate from .noise) | reported | 325 uV rms | ff_hot | comparator_noise |
-| ladder_settling | at most 0.2 step | 0.050 step | tt | ladder |
-| ladder_current | 10 to 20 uA | 13.1 to 16.3 uA | all | ladder |
-| ladder_common_mode | at most 1 mV | 0.31 mV, 0.49 mV over eight samples at tt | ff_hot | ladder |
-| trim step and reach of the trim DAC alone, eight samples at tt | 1.25 mV, 35 mV | 1.211 mV, 36.8 mV | tt | ladder |
-| trim_step | at most 1.25 mV | 1.215 mV | ss_cold | trimdac |
-| trim_range | at least 35 mV | 37.2 mV | ss_cold | trimdac |
+| ladder_settling | at most 0.2 step | 0.0065 step | ss_cold | ladder |
+| ladder_current | 10 to 20 uA | 13.8 to 17.2 uA | all | ladder |
+| ladder_common_mode | at most 1 mV | 0.30 mV, 0.47 mV over eight samples at tt | ff_hot | ladder |
+| trim step and reach of the trim DAC alone, eight samples at tt | 1.25 mV, 35 mV | 1.200 mV, 36.7 mV | tt | ladder |
+| trim_step | at most 1.25 mV | 1.233 mV | ff_hot | trimdac |
+| trim_range | at least 35 mV | 38.0 mV | ss_cold | trimdac |
 | wake_up | at most 6 us | 4.78 us | every corner | adc |
-| active_current | at most 150 uA | 59.6 uA (52.7 at ss_cold, 70.8 at ff_hot) | tt | adc |
+| active_current | at most 150 uA | 76.9 uA (65.8 at ss_cold, 95.1 at ff_hot) | tt | adc |
 | first_code | at most 1 LSB | 0 LSB | every corner | adc |
-| dc_sweep | at most 2 LSB | 0.49 LSB | ff_hot | adc |
-| full_scale_ends | at most 2 LSB | 0.90 LSB | ss_cold | adc |
-| residual_offset | at most 2 mV | 0.65 mV (0.05 to 0.65 over 24 runs) | ss_cold sample 3 | trim |
-| offset before trim | reported | -9.20 to +7.92 mV | all | trim |
-| residual_offset_1mv (stretch) | at most 1 mV | 0.65 mV, met in all 24 runs | ss_cold sample 3 | trim |
-| override | 0.5 to 2 steps | 0.98 to 1.06 steps | every corner | override |
-| residual_after_full_scale | at most 2 mV | 0.65 mV (0.15 at ss_cold, 0.45 at ff_hot) | tt | override |
+| dc_sweep | at most 2 LSB | 0.60 LSB | tt | adc |
+| full_scale_ends | at most 2 LSB | 0.71 LSB | tt | adc |
+| residual_offset | at most 2 mV | 0.55 mV (0.05 to 0.55 over 24 runs) | tt sample 1 | trim |
+| offset before trim | reported | -0.64 to +7.80 mV | all | trim |
+| residual_offset_1mv (stretch) | at most 1 mV | 0.55 mV, met in all 24 runs | tt sample 1 | trim |
+| override | 0.5 to 2 steps | 0.99 to 1.08 steps | every corner | override |
+| offset_error | at most 1 LSB | 0.32 LSB | ff_hot | override |
+| midscale_code_width | 0.5 to 1.5 LSB | 1.06 to 1.19 LSB | ff_hot | override |
+| residual_after_full_scale | at most 2 mV | 0.35 mV (0.25 at tt, 0.15 at ss_cold) | ff_hot | override |
 | duty_cycle | at most 1 LSB | 0 LSB | tt | cycle |
-| core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.16 mV | tt | core |
+| model_match | at most 1 LSB | 1 LSB (0 at ss_cold) | tt, ff_hot | model |
+| model_sndr (stretch) | at least 57 dB | 59.4 dB | ff_hot | model |
+| model_residual_offset | at most 2 mV | 1.019 mV | ff_hot | model |
+| array_dnl, array_inl | at most 0.5, 1 LSB | 0.088, 0.147 LSB | ff_hot | array |
+| array_dnl_mismatch | at most 0.5 LSB | 0.104 LSB | tt sample 1 | array |
+| core_trim_step (signoff/core.toml, extracted core alone) | at most 1.25 mV | 1.168 mV | ff_hot | core |
 | logic_bench | at most 0 failures | 0 of 32,971 checks | RTL | logic |
 | logic_reset | at most 0 unknown outputs | 0 | RTL | logic |
-| logic_setup, logic_hold | at least 0 ns | 3.18 ns (slow), 0.176 ns (fast) | library slow and fast | flow |
+| logic_setup, logic_hold | at least 0 ns | 1.56 ns, 0.159 ns | library slow and fast | flow |
 | logic_routing | at most 0 | 0 | routed | flow |
-| logic_power, logic_leakage (stretch) | reported | 170.6 uW, 2.41 nW | library typical | flow |
+| logic_sleep_power | at most 5 uW | 4.38 uW | library typical | flow |
+| logic_power, logic_leakage (stretch) | reported | 99.0 uW, 2.24 nW | library typical | flow |
 
-Every transistor row of the specification is met at every corner, and so are the logic bench, the
-reset test and the flow's rows. The configuration ends in SIGNOFF OPEN because the model bench is not
-in CI yet, so model_match has no figure there (`make model` meets it outside CI, under Model bench);
-it stands in signoff/pending with the other open items. The three planted faults were caught.
-signoff/core.toml ends in SIGNOFF PASS. The
-whole-converter benches use an integration setting (benches/setting.inc) that a tighter reference
-confirms on the extracted core at tt, ss_cold and ff_hot, to the code and within 0.05 mV of bisected
-offset: a fine step that fades once the latch has decided at tt and ff_hot (make convergence at
-commit 6c90372), and a coarser one through the whole window at ss_cold, where it costs less
-(doc/design_notes.rst).
-The model and the logic bench came after that run. The logic bench's rows were met in a signoff sim
-of that bench alone (see below), and the whole configuration has not been run with them yet.
+Every row that gates is met at every corner, and the four planted faults were caught, so
+guidetrimsar ends in SIGNOFF PASS, as do signoff/core.toml, capdac.toml, sampler.toml and bias.toml.
+Two of the project's own items stay in signoff/pending: the model's search at ff_hot leaves 1.019 mV
+against the 1 mV stretch row model_residual_offset_1mv, and the model matches the transistors' sweep
+within 1 LSB but not exactly (Model bench). The whole-converter benches use an integration setting
+(benches/setting.inc) that a tighter reference confirms on the extracted core at tt, ss_cold and
+ff_hot, to the code and within 0.05 mV of bisected offset: a fine step that fades once the latch has
+decided at tt and ff_hot (make convergence at commit 6c90372), and a coarser one through the whole
+window at ss_cold, where it costs less (doc/design_notes.rst).
 
 ## Running it
 
@@ -362,25 +368,29 @@ setting of benches/setting.inc.
 
 | Bench | Circuit | Figures | Runs | CPU s, slowest run | CPU s, all runs |
 |---|---|---|---|---|---|
-| sampler | sampler and capdac, a full-scale step, a step to 0 V differential and a calibration sample | settle_error_lsb, top_cm_mv, half_step_mv | 3 | 27 (tt) | 80 |
-| bias | bias, power-down release and a 10 us supply ramp, Gear integration | startup_us, loop_gain, startup_branch_na | 3 | 5 (ss_cold) | 13 |
-| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 33 | 33 |
-| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 296 (ss_cold) | 870 |
-| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 3 | 9 |
-| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 42 | 425 |
-| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 911 (ss_cold) | 2681 |
-| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 436 (tt sample 2) | 7993 |
-| override | +0.7 V converted and power-down, the measured wake-up and its search, the mid-scale code edges with whole conversions, then overrides one step either side | shift_steps, residual_mv, offset_error_lsb, midscale_width_lsb | 3 | 614 (ss_cold) | 1752 |
-| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 930 (ss_cold) | 2610 |
-| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 744 | 744 |
-| logic | sequencer round the model and the reset test, in Icarus | failures, unknown_outputs | 1 | no ngspice run | no ngspice run |
+| adc | wake-up, the 8-level sweep and the codes at +-0.79 V | wake_us, first_code_error_lsb, sweep_inl_lsb, active_ua, edge_error_lsb | 3 | 704 (ss_cold) | 1928 |
+| trimdac | sar_analog and the sequencer: every code's tap over seven wake-ups, flip points at 31, 32, 0 and 63 | max_step_mv, range_mv, min_step_mv, aux_gain | 3 | 448 (tt) | 1291 |
+| cycle | two wake-ups with power-down between, at tt | code_change_lsb | 1 | 531 | 531 |
+| override | +0.7 V converted and power-down, the measured wake-up and its search, the mid-scale code edges with whole conversions, then overrides one step either side | shift_steps, residual_mv, offset_error_lsb, midscale_width_lsb | 3 | 882 (ss_cold) | 2473 |
+| model | the model's parameters from block decks, the eight sweep levels on transistors, and the model on the same levels, a sine and 1000 wake-ups | max_error_lsb, sndr_db, calibration and compare-mode figures | 3 | 516 (tt) | 1288 |
 | flow | sequencer through OpenROAD-flow-scripts on two threads, OpenSTA at slow and fast | setup_slack_ns, hold_slack_ns, route_violations, power_uw, leakage_nw | 1 | no ngspice run | no ngspice run |
-| all | | | 60 | | 17210 |
+| trim | sar_analog and the sequencer: the wake-up's search, then the offset at the searched code | residual_mv, offset_before_mv | 24 | 241 (ss_cold sample 7) | 4938 |
+| sampler | sampler and capdac, a full-scale step, a step to 0 V differential and a calibration sample | settle_error_lsb, top_cm_mv, half_step_mv | 3 | 9 (tt) | 27 |
+| bias | bias and the core as its load, as in sar_analog: power-down release and a 10 us supply ramp, Gear integration | startup_us, tail_startup_us, loop_gain, startup_branch_na | 3 | 36 (ss_cold) | 97 |
+| pd | sar_analog in power-down with the bias inside | current_ua | 1 | 21 | 21 |
+| comparator | extracted core at trim code 32 with the array's capacitance: the flip point bisected, then three decisions 0.5 LSB either side | decision_ns, current_ua | 3 | 113 (tt) | 323 |
+| comparator_noise | .noise of the comparator with its aux network, over the integration window | noise_uv | 3 | 2 | 5 |
+| ladder | trim DAC schematic alone: every code, 16-code moves, power-down; eight mismatch samples at tt | settle_steps, reference_ua, cm_error_mv, max_step_mv, range_mv | 11 | 21 | 216 |
+| array | the array's bit weights from its deck, and the model's full ramp on them, noiseless; eight mismatch samples at tt | dnl_lsb, inl_lsb, missing_codes | 11 | 17 (tt) | 148 |
+| logic | sequencer round the model and the reset test, in Icarus | failures, unknown_outputs | 1 | no ngspice run | no ngspice run |
+| all | | | 74 | | 13285 |
 
-The logic bench took 13 s and the flow bench 5 min 15 s of wall time in that run (from their run
-folders' times). The drawn core's configuration (DRC, LVS, extraction, the core bench at three corners
-and its fault) ran beside it on two cores. Per-run CPU seconds move with the load of the machine: the
-comparator bench took 284 to 296 s a corner in the CI run of 70723c4 and 422 to 432 s in that of 9bbecc6, with the same deck. `make signoff` prints this table from the run's logs with
+The benches are listed in the order in which signoff starts their runs, the longest first, so the
+many short runs fill the cores at the end. The logic bench took 8 s and the flow bench 2 min 29 s of
+wall time in that run (from their run folders' file times). The drawn blocks' configurations ran
+beside it on two cores, one after another. Per-run CPU seconds move with the load and the speed of
+the machine: the comparator bench took 284 to 296 s a corner in the CI run of 70723c4 and 104 to
+113 s in this one, with the same deck. `make signoff` prints this table from the run's logs with
 tools/bench_cpu.py.
 
 ## Model and logic bench
@@ -518,7 +528,7 @@ these files for the model:
 | half_step | model_array.sp | a calibration sample against the 0 V sample, over the attenuation |
 | offset0 to offset63 | benches/model_core.sp | the extracted core with 4.3 pF at each input, its clock through sar_analog's own clock gate: every tap from a DC sweep with the clock low, and the flip points at codes 0, 31 and 63 bisected to 0.125 mV, with the taps scaled between them |
 | noise_comparator, noise_aux | benches/model_noise.sp | .noise of the comparator schematic with its aux network, as in the comparator_noise bench, once with every source and once with the 40 kohm tap resistors silent; noise_aux is the difference in quadrature |
-| t_bias | benches/bias.sp | the bias bench: the tail current within 2% after power-down is released |
+| t_bias | benches/bias.sp | the bias bench, with the core as the bias's load: the comparator's tail current behind its filter within 2% after power-down is released |
 
 Weights and half_step are positive in the sense that UP moves the comparator's input, and offset_k
 is the comparator input difference (top P minus top N) at which the decision flips. The noise
@@ -562,7 +572,7 @@ or two runs at a time beside other work on the 8-core machine, gave:
 | half_step | 0.602 mV | 0.635 mV | 0.578 mV |
 | offset0, offset31, offset63 | -35.13, 0.60, 37.75 mV | -35.10, 0.22, 36.85 mV | -34.13, 1.72, 39.00 mV |
 | noise_comparator, noise_aux (estimates) | 189, 159 uV | 145, 144 uV | 270, 181 uV |
-| t_bias | 0.030 us | 0.067 us | 0.053 us |
+| t_bias (from the CI run of commit 5d1fe91, the comparator's tails with the core as the bias's load) | 0.593 us | 0.776 us | 0.467 us |
 | held trim code | 30 | 31 | 30 |
 | max_error_lsb (model_match, at most 1 LSB) | 1 | 0 | 1 |
 | sndr_db (model_sndr, stretch, at least 57 dB) | 60.2 | 60.6 | 59.1 |
