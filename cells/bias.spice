@@ -23,8 +23,7 @@ XMsclamp SENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as
 XMst VBP SENSE VBLOOP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: a few uA from VBP into VBLOOP while SENSE is high
 
 * Output. The comparator's bias filter (about 1.5 pF behind 45 kohm) hangs on VBN, so VBN is a
-* diode of its own fed by copies of M4, and the loop starts unloaded. With the filter on the loop's
-* own node, the loop took 1.1 to 1.7 us to charge it after the start-up kick had stopped.
+* diode of its own fed by copies of M4, and the loop starts unloaded.
 XM5a VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of M4; two copies charge the filter twice as fast as one
 XM5b VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM5a; four copies gained under 0.1 us at ss_cold
 XM6a VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of M1, so VBN sets the tails' W=2 L=2 fingers to M1's current

@@ -1051,12 +1051,67 @@ through sar_analog's buffer, trim code 32, clock idle), the bias current settled
      - 0.33 us
      - 0.47 us
 
-Each figure is from signoff sim of the loaded bias bench, the first two columns on the bias of commit
-94a0cd0 and the last two on the new one. At ss_cold the comparator's tails ran at 86% of their current 1.5 us after release, as the
+Each figure is from signoff sim of the loaded bias bench on the extracted bias and core, the first
+two columns on the bias of commit 94a0cd0 and the last two on that of commit 002d9d0, which the CI
+run of commit 5d1fe91 gave again. At ss_cold the comparator's tails ran at 86% of their current 1.5 us after release, as the
 search took its first decisions. The loop's own node is now VBLOOP, and VBN is a diode of its own
 (two copies of M1) fed by two copies of M4, so the loop starts unloaded and the output branch
 charges the filter with twice the bias current. Four copies of each gained under 0.1 us at ss_cold
-on the schematic (0.41 against 0.50 us), because the filter's own time constant then sets the
+(0.41 against 0.50 us for the bias current, signoff sim of bench bias with --schematic on the
+working tree before commit 002d9d0), because the filter's own time constant then sets the
 tails' start, so two were kept. The output branch adds about 11 uA at tt. The filter is unchanged,
 and the tails' kick now reaches VBN's diode, not the loop. The model's t_bias is now the tails'
 start-up (comparator_bias_startup), not that of the unloaded bias.
+
+
+Convergence with every block drawn and the new bias
+---------------------------------------------------
+
+The integration setting of the whole-converter benches had been checked against the reference with
+only the core extracted. ``make convergence`` on the tree of commit a3806b3, with the extracted sampler,
+array, core and the bias of commit 002d9d0 (comments alone differed from that commit), gave the same
+codes and searched code as the reference at every corner, with offsets within 0.05 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, setting
+     - Codes, reference
+     - Searched code
+     - Offset, setting (mV)
+     - Offset, reference (mV)
+     - Difference (mV)
+     - Analysis s, setting
+     - Analysis s, reference
+     - Verdict
+   * - tt
+     - 77, 77, 77
+     - 77, 77, 77
+     - 29 and 29
+     - -0.275
+     - -0.325
+     - 0.050
+     - 244
+     - 1683
+     - agrees
+   * - ss_cold
+     - 78, 78, 78
+     - 78, 78, 78
+     - 30 and 30
+     - -0.025
+     - -0.025
+     - 0.000
+     - 284
+     - 1711
+     - agrees
+   * - ff_hot
+     - 77, 77, 77
+     - 77, 77, 77
+     - 28 and 28
+     - 0.325
+     - 0.275
+     - 0.050
+     - 198
+     - 1562
+     - agrees

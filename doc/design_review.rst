@@ -10,7 +10,8 @@ rows 27 to 33 the review of the half-step trial in the offset search, given the 
 and that plan, rows 34 to 38 the review of the converged converter, which read the design and ran
 fresh mismatch draws, the crossed corners, the step over mismatch at ss_cold, the converter's own
 code edges and the routed sequencer asleep, rows 39 to 41 faults found while the array, sampler
-and bias were drawn, and rows 42 and 43 faults found in the bias's real load and in the documents. A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
+and bias were drawn, and rows 42 and 43 faults found in the bias's real load and in the documents.
+A bench name is a bench of signoff/guidetrimsar.toml, run by ``signoff run``
 at the corners of its rows; a test is under tests/ and runs with ``make test``.
 
 .. list-table::

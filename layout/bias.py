@@ -60,9 +60,9 @@ def nmos_row():
 
 
 def pmos_row():
-    """M3 and M4 side by side between the two copies M5, all in one orientation between dummies; then the detector, its enable,
-    the VBP clamp and the power-down inverter's PMOS, under one well. The detector's SENSE end
-    comes first, so that it can sit over the NMOS that share its drain."""
+    """M3 and M4 side by side between the two copies M5, all in one orientation between dummies; then
+    the detector, its enable, the VBP clamp and the power-down inverter's PMOS, under one well. The
+    detector's SENSE end comes first, so that it can sit over the NMOS that share its drain."""
     d = Drawing()
     x = 2.0
     tap(d, x, BASE, BASE + 8, "n", "VDD", "up")

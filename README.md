@@ -307,10 +307,11 @@ guidetrimsar ends in SIGNOFF PASS, as do signoff/core.toml, capdac.toml, sampler
 Two of the project's own items stay in signoff/pending: the model's search at ff_hot leaves 1.019 mV
 against the 1 mV stretch row model_residual_offset_1mv, and the model matches the transistors' sweep
 within 1 LSB but not exactly (Model bench). The whole-converter benches use an integration setting
-(benches/setting.inc) that a tighter reference confirms on the extracted core at tt, ss_cold and
-ff_hot, to the code and within 0.05 mV of bisected offset: a fine step that fades once the latch has
-decided at tt and ff_hot (make convergence at commit 6c90372), and a coarser one through the whole
-window at ss_cold, where it costs less (doc/design_notes.rst).
+(benches/setting.inc): a fine step that fades once the latch has decided at tt and ff_hot, and a
+coarser one through the whole window at ss_cold, where it costs less. A tighter reference confirms it
+with every block drawn and this bias, to the code and searched code and within 0.05 mV of bisected
+offset at tt, ss_cold and ff_hot (make convergence on the tree of commit a3806b3, design notes,
+Convergence with every block drawn and the new bias).
 
 ## Running it
 
